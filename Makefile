@@ -1,0 +1,64 @@
+# scrpwl: netlists, benches and sign-off.
+#   make sim    the whole circuit at typical (chip bench), printing its results
+#   make test   the sign-off run that CI makes, with the pending list printed
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES   := bias rect trimdac bpcell summer calsteer   # the leaf cells (xschem/CELL.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+CONFIG   := signoff/scrpwl.toml
+
+.PHONY: netlist sim test logic flow clean
+
+netlist: $(NETLISTS)
+
+# xschem writes each leaf as a .subckt; a run that leaves no .subckt fails here.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; cat build/xschem/$*.log; exit 1; }
+
+sim: netlist
+	signoff sim $(CONFIG) chip --corner tt
+
+test: netlist
+	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
+	signoff run $(CONFIG)
+
+# ---- Calibration logic (cal_ctrl) ----
+CAL_RTL := rtl/cal_ctrl.sv
+
+# The d_cosim image of cal_ctrl for ngspice (simulation="ivlng"): no extension on the output.
+build/cal_ctrl: rtl/cal_ctrl_top.sv $(CAL_RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/cal_ctrl_top.sv $(CAL_RTL)
+
+# Self-checking Icarus bench (rtl/tb_cal_ctrl.sv) in build/logic: prints its summary line, the first
+# failure messages if any, and the figures "failures = N" and "reset_x = N". Fails (exit 1) when the
+# bench or the d_cosim image does not compile, or the run prints no figures.
+logic: build/cal_ctrl
+	@mkdir -p build/logic
+	@iverilog -g2012 -o build/logic/tb_cal_ctrl rtl/tb_cal_ctrl.sv $(CAL_RTL) >build/logic/compile.log 2>&1 \
+	  || { cat build/logic/compile.log; exit 1; }
+	@vvp -n build/logic/tb_cal_ctrl >build/logic/tb.log 2>&1 || { tail -20 build/logic/tb.log; exit 1; }
+	@grep -q '^failures = [0-9][0-9]*$$' build/logic/tb.log && grep -q '^reset_x = [0-9][0-9]*$$' build/logic/tb.log \
+	  || { echo "logic: no figures in build/logic/tb.log"; tail -20 build/logic/tb.log; exit 1; }
+	@grep '^logic: ' build/logic/tb.log; grep '^FAIL' build/logic/tb.log | head -3; \
+	  grep -E '^(failures|reset_x) = ' build/logic/tb.log
+
+# OpenROAD flow (ORFS in $(FLOW_HOME), sky130hd) of cal_ctrl, from scratch into build/flow; its log is
+# build/flow/flow.log. benches/flow_post.py prints violations, setup_slack_ns and hold_slack_ns from
+# the flow's reports and fails on a missing report.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+
+flow:
+	@rm -rf $(FLOW_WORK); mkdir -p $(FLOW_WORK)
+	@$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/layout/cal_ctrl/config.mk \
+	  WORK_HOME=$(FLOW_WORK) SCRPWL_ROOT=$(CURDIR) NUM_CORES=$(shell nproc) >$(FLOW_WORK)/flow.log 2>&1 \
+	  || { tail -30 $(FLOW_WORK)/flow.log; echo "flow: ORFS failed, see build/flow/flow.log"; exit 1; }
+	@python3 benches/flow_post.py $(FLOW_WORK)
+
+clean:
+	rm -rf build

@@ -1,0 +1,88 @@
+* loop: phase margin of the rect comparator loop (IN -> inverter -> VO -> followers -> IN)
+* signoff supplies the models, .param vdd, the temperature and the rect netlist.
+* The loop is opened for AC only and kept closed at DC: two copies of rect at the same operating point.
+*   X1: IN forced for AC (1 V through 1 F)  -> a(f) = v(VO)/v(IN), the inverter with its true load
+*   X2: VO forced for AC (1 V through 1 F)  -> b(f) = v(IN)/v(VO), the followers into the sense node
+*   return ratio T = -a*b; pm = 180 + phase(T) where |T| = 1; loop_gain_db = |T| at 1 Hz.
+* Cases: IN = +100 nA (p follower on), -100 nA (n follower on), +100 uA, -100 uA. pm_deg is the worst,
+* loop_gain_db the DC loop gain of that case. A breakpoint-cell case is one more pair of copies and one
+* more name in the case list below (the same a*b measurement at its XIN and VO).
+
+.param ix=100n
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
+IBN vddb vbn 1.25u
+XBNC vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4
+IBNC vddb vbnc 1.25u
+XBP vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 W=4 L=1
+IBP vbp 0 1.25u
+XBPC vbpc vbpc vddb vddb sky130_fd_pr__pfet_01v8 W=1 L=4
+IBPC vbpc 0 1.25u
+VMID mid 0 {vdd/2}
+
+* copy 1: IN forced for AC
+IX1 0 in1 {ix}
+RX1 in1 mid 100Meg
+CX1 in1 mid 0.5p
+VA a1 0 dc 0 ac 1
+CA a1 in1 1
+X1 vdd 0 in1 c11 c12 c13 c14 c15 l1 vbn vbnc vbp vbpc rect
+V11 c11 0 0.9
+V12 c12 0 0.9
+V13 c13 0 0.9
+V14 c14 0 0.9
+V15 c15 0 0.9
+V1L l1 0 0.55
+
+* copy 2: VO forced for AC
+IX2 0 in2 {ix}
+RX2 in2 mid 100Meg
+CX2 in2 mid 0.5p
+VB b2 0 dc 0 ac 1
+CB b2 x2.vo 1
+X2 vdd 0 in2 c21 c22 c23 c24 c25 l2 vbn vbnc vbp vbpc rect
+V21 c21 0 0.9
+V22 c22 0 0.9
+V23 c23 0 0.9
+V24 c24 0 0.9
+V25 c25 0 0.9
+V2L l2 0 0.55
+
+.control
+set num_threads=1
+set pmw = 1000
+set gw = 0
+set names = ( p100n n100n p100u n100u )
+set currents = ( 100e-9 -100e-9 100e-6 -100e-6 )
+let k = 1
+foreach cur $currents
+  alterparam ix=$cur
+  reset
+  ac dec 20 1 10g
+  let tl = -(v(x1.vo)/v(in1))*(v(in2)/v(x2.vo))
+  let tm = mag(tl)
+  let tp = cph(tl)*180/pi
+  let g0 = db(tm[0])
+  if vecmax(tm) > 1
+    meas ac fc when tm=1 fall=last
+    meas ac phc find tp at=fc
+    let pm = 180 + phc
+  else
+    let fc = 0
+    let pm = 180
+  end
+  set nm = $names[$&k]
+  let k = k + 1
+  echo "pm_$nm = $&pm"
+  echo "gain_$nm = $&g0"
+  echo "fc_$nm = $&fc"
+  if pm < $pmw
+    set pmw = $&pm
+    set gw = $&g0
+  end
+end
+echo "pm_deg = $pmw"
+echo "loop_gain_db = $gw"
+.endc
+.end
