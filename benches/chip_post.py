@@ -12,12 +12,18 @@ import lawfit  # noqa: E402
 
 COLS = ["i_vdd", "i_load", "i_if", "sign1", "sign2", "sign3", "sign4", "sign5", "done"] + \
        ["t%d" % i for i in range(25)]
-RAMP_PRE = 20e-6       # first of the four pre-trim ramps (up +, down +, up -, down -)
-RAMP_POST = 520e-6
-RAMP_T = 50e-6
-IDLE = (725e-6, 740e-6)
-STAIR = {+1: 740e-6, -1: 895e-6}
-STEP = 5e-6
+# The time line of benches/chip.sp
+RAMP_PRE, RAMP_PRE_T = 15e-6, 25e-6      # the four pre-trim ramps (up +, down +, up -, down -)
+CAL = 120e-6                             # reset released: calibration starts
+RAMP_POST, RAMP_POST_T = 410e-6, 50e-6   # the four post-trim ramps
+IDLE = (615e-6, 625e-6)
+STAIR = {+1: 625e-6, -1: 768e-6}
+
+
+def stair_window(i):
+    """Averaging window of staircase point i: the last 40 % of its dwell (8 us up to point 10, then 3 us)."""
+    t0, d = (8e-6 * i, 8e-6) if i < 10 else (80e-6 + 3e-6 * (i - 10), 3e-6)
+    return t0 + 0.6 * d, t0 + d - 0.1e-6
 
 
 def fail(msg):
@@ -60,15 +66,15 @@ def x_at(d, t):
     return float(np.interp(t, d["t"], d["i_if"]))
 
 
-def breakpoints(d, start, vth):
+def breakpoints(d, start, ramp, vth):
     """Worst location error (dB) of the five breakpoints over both signs, up and down averaged."""
     worst = 0.0
     per = []
-    for sgn, t_up in ((+1, start), (-1, start + 2 * RAMP_T)):
+    for sgn, t_up in ((+1, start), (-1, start + 2 * ramp)):
         for k in range(5):
             s = "sign%d" % (k + 1)
-            tu = crossing(d, s, t_up, t_up + RAMP_T, vth, rising=True)
-            td = crossing(d, s, t_up + RAMP_T, t_up + 2 * RAMP_T, vth, rising=False, last=True)
+            tu = crossing(d, s, t_up, t_up + ramp, vth, rising=True)
+            td = crossing(d, s, t_up + ramp, t_up + 2 * ramp, vth, rising=False, last=True)
             if tu is None or td is None:
                 fail("SIGN%d never crossed in the %s ramps starting at %.0f us"
                      % (k + 1, "+" if sgn > 0 else "-", t_up * 1e6))
@@ -84,22 +90,21 @@ def main():
     d = load(os.path.join(run, "chip.txt"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     vth = vdd / 2
-    t_done = crossing(d, "done", 225e-6, RAMP_POST, vth, rising=True)
+    t_done = crossing(d, "done", CAL, RAMP_POST, vth, rising=True)
     if t_done is None:
         fail("DONE never rose before the post-trim ramps")
     codes = []
     for k in range(5):
         bits = [d["t%d" % (5 * k + b)][-1] > vth for b in range(5)]
         codes.append(sum(1 << b for b, on in enumerate(bits) if on))
-    bp_pre, per_pre = breakpoints(d, RAMP_PRE, vth)
-    bp_post, per_post = breakpoints(d, RAMP_POST, vth)
+    bp_pre, per_pre = breakpoints(d, RAMP_PRE, RAMP_PRE_T, vth)
+    bp_post, per_post = breakpoints(d, RAMP_POST, RAMP_POST_T, vth)
     figs = {}
     for sgn in (+1, -1):
         x = lawfit.staircase() * sgn
-        out = [window_mean(d, "i_load", STAIR[sgn] + (i + 0.6) * STEP, STAIR[sgn] + (i + 1) * STEP - 0.1e-6)
-               for i in range(len(x))]
-        xin = [window_mean(d, "i_if", STAIR[sgn] + (i + 0.6) * STEP, STAIR[sgn] + (i + 1) * STEP - 0.1e-6)
-               for i in range(len(x))]
+        wins = [tuple(STAIR[sgn] + t for t in stair_window(i)) for i in range(len(x))]
+        out = [window_mean(d, "i_load", *w) for w in wins]
+        xin = [window_mean(d, "i_if", *w) for w in wins]
         figs[sgn] = lawfit.law_figures(np.abs(xin), np.array(out))
         np.savetxt(os.path.join(run, "law_%s.txt" % ("pos" if sgn > 0 else "neg")),
                    np.column_stack([np.abs(xin), out]), header="x_A out_A")

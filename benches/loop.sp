@@ -5,7 +5,8 @@
 *   X2: VO forced for AC (1 V through 1 F)  -> b(f) = v(IN)/v(VO), the followers into the sense node
 *   return ratio T = -a*b; pm = 180 + phase(T) where |T| = 1; loop_gain_db = |T| at 1 Hz.
 * Cases: IN = +100 nA (p follower on), -100 nA (n follower on), +100 uA, -100 uA. pm_deg is the worst,
-* loop_gain_db the DC loop gain of that case. A breakpoint-cell case is one more pair of copies and one
+* loop_gain_db the DC loop gain of that case. A case whose |T| never reaches 1 (VO at a rail) reads pm 0.
+* A breakpoint-cell case is one more pair of copies and one
 * more name in the case list below (the same a*b measurement at its XIN and VO).
 
 .param ix=100n
@@ -69,8 +70,9 @@ foreach cur $currents
     meas ac phc find tp at=fc
     let pm = 180 + phc
   else
+*   |T| < 1 everywhere: VO sits at a rail and the loop does not hold IN; counted as no margin
     let fc = 0
-    let pm = 180
+    let pm = 0
   end
   set nm = $names[$&k]
   let k = k + 1

@@ -17,10 +17,10 @@ xchip vdd 0 if out iref dump r r r r r 0 0 0 0 0 sign1 sign2 sign3 sign4 sign5
 .control
 set num_threads=1
 op
-let opos = i(vload)
 alter iif dc = -1u
 op
-let oneg = i(vload)
+let opos = op1.i(vload)*1e6
+let oneg = op2.i(vload)*1e6
 let asym = 100*abs(opos - oneg)/(0.5*(opos + oneg))
 echo "out_pos_ua = $&opos"
 echo "out_neg_ua = $&oneg"
