@@ -6,15 +6,16 @@ scrpwl chip bench: the whole circuit with cal_ctrl co-simulated, from a supply r
 *           300 cycles from 120.5 us and then stops (the SAR needs 281)
 *   410-610 post-trim ramps as before, 50 us each (judged: slower, for the breakpoint figure)
 *   610-625 idle, IF = 0: quiescent current averaged over 615-625
-*   625-911 DC staircase, 31 log-spaced points 100 nA..100 uA, + then -: 8 us a point up to
-*           1 uA (slow settling at low current), 3 us above
+*   625-951 DC staircase, 31 log-spaced points 100 nA..100 uA, + then -: the first point 28 us (the
+*           input wakes from zero, or from the other sign at 100 uA), then 8 us a point up to 1 uA
+*           (slow settling at low current), 3 us above
 * benches/chip_post.py reads chip.txt and prints the figures.
 .include $ROOT/spice/scrpwl.spice
 
 .param vdump={0.5*vdd}
 .param tr=50u lnr={ln(250)}
-* staircase point index at time t into a staircase: 8 us a point for the first 10, then 3 us
-.func stairk(t) {(t < 80u) ? floor(t/8u) : 10 + floor((t-80u)/3u)}
+* staircase point index at time t into a staircase: 28 us for the first, 8 us for the next 9, then 3 us
+.func stairk(t) {(t < 28u) ? 0 : (t < 100u) ? 1 + floor((t-28u)/8u) : 10 + floor((t-100u)/3u)}
 
 * supplies and bench references (R1..R5 from their own supply: not counted in Iq)
 Vdd vdd 0 PWL(0 0 10u {vdd})
@@ -43,8 +44,8 @@ Bif mid ifs I = (time < 15u) ? 0 :
 + (time < 560u)  ? -200n*exp(lnr*(time-510u)/tr) :
 + (time < 610u)  ? -50u*exp(-lnr*(time-560u)/tr) :
 + (time < 625u)  ? 0 :
-+ (time < 768u)  ?  100n*pow(1000, stairk(time-625u)/30) :
-+ (time < 911u)  ? -100n*pow(1000, stairk(time-768u)/30) : 0
++ (time < 788u)  ?  100n*pow(1000, stairk(time-625u)/30) :
++ (time < 951u)  ? -100n*pow(1000, stairk(time-788u)/30) : 0
 Vifm ifs if 0
 Rif if mid 100Meg
 Cif if mid 0.5p
@@ -76,7 +77,7 @@ option interp
 save i(vdd) i(vload) i(vifm) v(sign1) v(sign2) v(sign3) v(sign4) v(sign5) v(done) v(vdd)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)
-tran 0.1u 911u 0 0.1u
+tran 0.1u 951u 0 0.1u
 wrdata chip.txt i(vdd) i(vload) i(vifm) v(sign1) v(sign2) v(sign3) v(sign4) v(sign5) v(done)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14)
 + v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24)

@@ -17,12 +17,18 @@ RAMP_PRE, RAMP_PRE_T = 15e-6, 25e-6      # the four pre-trim ramps (up +, down +
 CAL = 120e-6                             # reset released: calibration starts
 RAMP_POST, RAMP_POST_T = 410e-6, 50e-6   # the four post-trim ramps
 IDLE = (615e-6, 625e-6)
-STAIR = {+1: 625e-6, -1: 768e-6}
+STAIR = {+1: 625e-6, -1: 788e-6}
 
 
 def stair_window(i):
-    """Averaging window of staircase point i: the last 40 % of its dwell (8 us up to point 10, then 3 us)."""
-    t0, d = (8e-6 * i, 8e-6) if i < 10 else (80e-6 + 3e-6 * (i - 10), 3e-6)
+    """Averaging window of staircase point i: the last 40 % of its dwell (28 us for the first point,
+    8 us up to point 10, then 3 us), as stairk() in the deck."""
+    if i == 0:
+        t0, d = 0.0, 28e-6
+    elif i < 10:
+        t0, d = 28e-6 + 8e-6 * (i - 1), 8e-6
+    else:
+        t0, d = 100e-6 + 3e-6 * (i - 10), 3e-6
     return t0 + 0.6 * d, t0 + d - 0.1e-6
 
 
@@ -73,8 +79,10 @@ def breakpoints(d, start, ramp, vth):
     for sgn, t_up in ((+1, start), (-1, start + 2 * ramp)):
         for k in range(5):
             s = "sign%d" % (k + 1)
-            tu = crossing(d, s, t_up, t_up + ramp, vth, rising=True)
-            td = crossing(d, s, t_up + ramp, t_up + 2 * ramp, vth, rising=False, last=True)
+            # up ramp: the last rise (a ramp that starts with a sign reversal can glitch first);
+            # down ramp: the first fall (it starts from the up ramp's top with no jump)
+            tu = crossing(d, s, t_up, t_up + ramp, vth, rising=True, last=True)
+            td = crossing(d, s, t_up + ramp, t_up + 2 * ramp, vth, rising=False)
             if tu is None or td is None:
                 fail("SIGN%d never crossed in the %s ramps starting at %.0f us"
                      % (k + 1, "+" if sgn > 0 else "-", t_up * 1e6))

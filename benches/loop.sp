@@ -1,15 +1,17 @@
-* loop: phase margin of the rect comparator loop (IN -> inverter -> VO -> followers -> IN)
+* loop: phase margin of every comparator loop: rect's (IN -> inverter -> VO -> followers -> IN) and the
+* breakpoint cell's (XIN -> inverter -> VO -> followers -> XIN)
 * signoff supplies the models, .param vdd, the temperature and the rect netlist.
 * The loop is opened for AC only and kept closed at DC: two copies of rect at the same operating point.
 *   X1: IN forced for AC (1 V through 1 F)  -> a(f) = v(VO)/v(IN), the inverter with its true load
 *   X2: VO forced for AC (1 V through 1 F)  -> b(f) = v(IN)/v(VO), the followers into the sense node
 *   return ratio T = -a*b; pm = 180 + phase(T) where |T| = 1; loop_gain_db = |T| at 1 Hz.
-* Cases: IN = +100 nA (p follower on), -100 nA (n follower on), +100 uA, -100 uA. pm_deg is the worst,
-* loop_gain_db the DC loop gain of that case. A case whose |T| never reaches 1 (VO at a rail) reads pm 0.
-* A breakpoint-cell case is one more pair of copies and one
-* more name in the case list below (the same a*b measurement at its XIN and VO).
+* rect cases: IN = +100 nA (p follower on), -100 nA (n follower on), +100 uA, -100 uA.
+* bpcell cases (E_c = 316 nA ideal into EIN, code 16; XIN from an ideal source; Y into 0.55 V):
+* XIN = 0, E_c - 100 nA (n follower on), E_c + 100 nA (p follower on), 2.5 uA (top of the clipped copy).
+* pm_deg is the worst of all eight, loop_gain_db the DC loop gain of that case. A case whose |T| never
+* reaches 1 (VO at a rail) reads pm 0.
 
-.param ix=100n
+.param ix=100n icx=0
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
@@ -50,18 +52,43 @@ V24 c24 0 0.9
 V25 c25 0 0.9
 V2L l2 0 0.55
 
+* cell copy 1: XIN forced for AC
+IC1 vddb cx1 {icx}
+IE1 vddb ce1 316n
+VCA ca1 0 dc 0 ac 1
+CCA ca1 cx1 1
+VCY1 cy1 0 0.55
+XC1 vdd 0 cx1 ce1 cy1 cs1 vbn vbnc vbp vbpc bpcell
+* cell copy 2: VO forced for AC
+IC2 vddb cx2 {icx}
+IE2 vddb ce2 316n
+VCB cb2 0 dc 0 ac 1
+CCB cb2 xc2.vo 1
+VCY2 cy2 0 0.55
+XC2 vdd 0 cx2 ce2 cy2 cs2 vbn vbnc vbp vbpc bpcell
+
 .control
 set num_threads=1
 set pmw = 1000
 set gw = 0
-set names = ( p100n n100n p100u n100u )
-set currents = ( 100e-9 -100e-9 100e-6 -100e-6 )
+* rect cases, then cell cases: the same a*b measurement at the block's sense node and VO
+set names = ( p100n n100n p100u n100u cell_x0 cell_ecm100n cell_ecp100n cell_x2u5 )
+set rcur = ( 100e-9 -100e-9 100e-6 -100e-6 100e-9 100e-9 100e-9 100e-9 )
+set ccur = ( 0 0 0 0 0 216e-9 416e-9 2.5e-6 )
 let k = 1
-foreach cur $currents
-  alterparam ix=$cur
+while k <= 8
+  set rc = $rcur[$&k]
+  set cc = $ccur[$&k]
+  set nm = $names[$&k]
+  alterparam ix=$rc
+  alterparam icx=$cc
   reset
   ac dec 20 1 10g
-  let tl = -(v(x1.vo)/v(in1))*(v(in2)/v(x2.vo))
+  if k <= 4
+    let tl = -(v(x1.vo)/v(in1))*(v(in2)/v(x2.vo))
+  else
+    let tl = -(v(xc1.vo)/v(cx1))*(v(cx2)/v(xc2.vo))
+  end
   let tm = mag(tl)
   let tp = cph(tl)*180/pi
   let g0 = db(tm[0])
@@ -70,15 +97,13 @@ foreach cur $currents
     meas ac phc find tp at=fc
     let pm = 180 + phc
   else
-*   |T| < 1 everywhere: VO sits at a rail and the loop does not hold IN; counted as no margin
+*   |T| < 1 everywhere: VO sits at a rail and the loop does not hold its node; counted as no margin
     let fc = 0
     let pm = 0
   end
-  set nm = $names[$&k]
   let k = k + 1
   echo "pm_$nm = $&pm"
   echo "gain_$nm = $&g0"
-  echo "fc_$nm = $&fc"
   if pm < $pmw
     set pmw = $&pm
     set gw = $&g0

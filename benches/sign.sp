@@ -1,8 +1,9 @@
 * sign: trimdac + bpcell at code 16; time for SIGN to resolve +/-10 nA around the trip point
 * (architecture.md "Benches"; design review R2 and R5).
-* XIN is fed through a stand-in of rect's s_1 output stage: an ideal current into a diode-connected
-* pfet_01v8_lvt W=100 L=0.5 (rect's D), its copy of the same size, then a series pfet_01v8 W=8 L=1 with
-* its gate on VBP (the common-gate device) into XIN.
+* XIN is fed through a copy of rect's s_1 output stage (design review R2): an ideal current into a copy
+* of rect's diode D (self-cascoded pfet_01v8_lvt W=200 L=1 under W=400 L=0.5), the s_1 copy of the same
+* sizes (MK1B, MK1T), and its limit and common-gate device MK1L (pfet_01v8 W=2 L=4 on VBPC) into XIN,
+* so XIN sees the copy's real output node and the large copy device stays off the sense node.
 * The trip point is found in this run, by bisection on SIGN at the operating point; then a transient
 * holds trip - 10 nA for 5 us, steps to trip + 10 nA, holds 5 us and steps back (currents at XIN).
 * Prints: trip_na (XIN current at the trip), ec_na (E_c from the DAC), trip_err_pct,
@@ -31,12 +32,15 @@ xdac vdd 0 ie t4 t3 t2 t1 t0 eout 0 vbn vbnc vbp vbpc trimdac
 * ammeter on E_c
 vec eout ein 0
 
-* stand-in of rect's s_1 output stage; isrc is the |x| current, istep the +20 nA step
-xd d d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5
+* copy of rect's s_1 output stage (rect.sch: MD1/MD2, MK1B/MK1T, MK1L); isrc is the |x| current,
+* istep the +20 nA step
+xd1 da d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1
+xd2 d d da vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5
 isrc d 0 300n
 istep d 0 pulse(0 20n 5u 1n 1n 5u 20u)
-xcp nc d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5
-xcg ncg vbp nc vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xk1b k1a d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1
+xk1t nc d k1a vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5
+xcg ncg vbpc nc vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ammeter on the XIN current
 vxin ncg xin 0
 
