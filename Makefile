@@ -7,8 +7,22 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bias rect trimdac bpcell summer calsteer   # the leaf cells (xschem/CELL.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
 CONFIG   := signoff/scrpwl.toml
+# the bench post scripts and the model run on the project's own Python, build/venv (numpy from PyPI);
+# signoff/scrpwl.toml names its interpreter
+VENV     := $(CURDIR)/build/venv
 
-.PHONY: netlist sim test logic flow clean
+.PHONY: setup netlist sim test logic flow clean
+
+# Set-up on a fresh machine: Debian's venv module and patch (the fault check applies a patch), and a
+# virtual environment with numpy. The EDA tools (signoff, ngspice, xschem, Icarus, OpenROAD) and the
+# sky130A kit are the machine's; a missing one fails where it is first used.
+setup: $(VENV)/.ready
+$(VENV)/.ready:
+	@if ! /usr/bin/python3 -c 'import ensurepip' 2>/dev/null || ! command -v patch >/dev/null; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv patch >/dev/null; fi
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -19,10 +33,10 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; cat build/xschem/$*.log; exit 1; }
 
-sim: netlist
-	signoff sim $(CONFIG) chip --corner tt
+sim: setup netlist build/cal_ctrl
+	signoff sim $(CONFIG) chip --corner tt --samples 0
 
-test: netlist
+test: setup netlist build/cal_ctrl
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
 	signoff run $(CONFIG)
 

@@ -8,7 +8,8 @@ import numpy as np
 
 SLOPE = 0.25e-6          # A/dB, the law's slope
 F = 250e3
-AVG_FROM = 16e-6         # average over the last 8 of 12 periods
+AVG = (16e-6, 40e-6)     # the last 6 of the 10 sine periods
+RAMP = (10e-6, 210e-6)   # the law's ramp, -iamp to +iamp
 
 
 def fail(msg):
@@ -16,26 +17,30 @@ def fail(msg):
     sys.exit(1)
 
 
+def load(run, name):
+    d = np.loadtxt(os.path.join(run, name), ndmin=2)
+    if d.shape[1] != 4 or len(d) < 100:
+        fail("%s: missing or malformed data" % name)
+    return d[:, 0], d[:, 1], d[:, 3]
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
-    dc = np.loadtxt(os.path.join(run, "sine_dc.txt"))
-    tr = np.loadtxt(os.path.join(run, "sine_tran.txt"))
-    if dc.ndim != 2 or tr.ndim != 2 or dc.shape[1] != 4 or tr.shape[1] != 4:
-        fail("missing or malformed data")
-    x_dc, out_dc = dc[:, 1], dc[:, 3]
-    iamp = float(np.abs(x_dc).max())
+    t, x, out = load(run, "sine_tran.txt")
+    tr, xr, outr = load(run, "sine_ramp.txt")
+    sel = (tr >= RAMP[0] + 1e-7) & (tr <= RAMP[1])
+    x_dc, out_dc = xr[sel], outr[sel]
     order = np.argsort(x_dc)
     x_dc, out_dc = x_dc[order], out_dc[order]
-    t, out = tr[:, 0], tr[:, 3]
-    sel = t >= AVG_FROM
-    if sel.sum() < 100:
-        fail("too few transient points")
-    tt = t[sel]
-    # mean of the transient output: time-weighted (trapezoid) over whole periods
-    mean_out = np.trapezoid(out[sel], tt) / (tt[-1] - tt[0])
-    # the DC law over the same waveform
-    tg = np.linspace(tt[0], tt[-1], 20001)
-    law = np.interp(iamp * np.sin(2 * np.pi * F * tg), x_dc, out_dc)
+    iamp = float(np.abs(x).max())
+    if x_dc[0] > -0.99 * iamp or x_dc[-1] < 0.99 * iamp:
+        fail("the law's ramp does not span the sine")
+    sel = (t >= AVG[0]) & (t <= AVG[1])
+    ts = t[sel]
+    mean_out = np.trapezoid(out[sel], ts) / (ts[-1] - ts[0])
+    # the law over the same waveform: the source's own current, sampled finely
+    tg = np.linspace(ts[0], ts[-1], 20001)
+    law = np.interp(np.interp(tg, t, x), x_dc, out_dc)
     mean_law = np.trapezoid(law, tg) / (tg[-1] - tg[0])
     print("iamp_ua = %.4f" % (iamp * 1e6))
     print("mean_out_ua = %.5f" % (mean_out * 1e6))

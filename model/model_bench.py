@@ -1,6 +1,6 @@
 """Command bench `model` (signoff/scrpwl.toml): block figures, the model, and the transistors.
 
-Runs benches/model_blocks.sp and benches/model_top.sp through ngspice after the kit header and the
+Runs benches/model_rect.sp, model_cell.sp, model_summer.sp and model_top.sp through ngspice after the kit header and the
 cells' netlist that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR; composes the
 law from the block tables (model/scrpwl_model.py); compares its law-error curve with the whole
 circuit's, both at code 16, point by point, each against its own best-fit line.
@@ -26,13 +26,14 @@ def fail(msg):
     sys.exit(1)
 
 
-def run_deck(name, run):
-    """Write RUN/name = header + netlist + the deck's body, run ngspice, return its log."""
+def run_deck(name, run, extra=()):
+    """Write RUN/name = header + netlist (+ extra includes) + the deck's body, run ngspice, return its log."""
     src = open(os.path.join(ROOT, "benches", name)).read().splitlines()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         fail("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
-    deck = [src[0], ".include %s" % header, ".include %s" % netlist] + src[1:]
+    deck = [src[0], ".include %s" % header, ".include %s" % netlist] + \
+        [".include %s" % e for e in extra] + src[1:]
     path = os.path.join(run, name)
     open(path, "w").write("\n".join(deck) + "\n")
     res = subprocess.run(["ngspice", "-b", name], cwd=run, capture_output=True, text=True)
@@ -63,12 +64,19 @@ def error_curve(x, out):
 
 def main():
     run = os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set")
-    run_deck("model_blocks.sp", run)
-    log = run_deck("model_top.sp", run)
+    for deck in ("model_rect.sp", "model_cell.sp", "model_summer.sp"):
+        run_deck(deck, run)
+    log = run_deck("model_top.sp", run, [os.path.join(ROOT, "spice", "scrpwl.spice")])
 
     _, (xp, *pos) = table(run, "model_rect_pos.txt", 7)
     _, (xn, *neg) = table(run, "model_rect_neg.txt", 7)
     cell_in, (cell_y,) = table(run, "model_cell.txt", 1)
+    knee_in, (knee_y,) = table(run, "model_cell_knee.txt", 1)
+    keep = (cell_in < knee_in[0]) | (cell_in > knee_in[-1])
+    cell_in = np.concatenate([cell_in[keep], knee_in])
+    cell_y = np.concatenate([cell_y[keep], knee_y])
+    order = np.argsort(cell_in)
+    cell_in, cell_y = cell_in[order], cell_y[order]
     sum_in, (sum_out,) = table(run, "model_summer.txt", 1)
     _, (dac_ec,) = table(run, "model_dac.txt", 1)
     if len(dac_ec) != 32:

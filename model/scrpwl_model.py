@@ -4,7 +4,7 @@
 
 XC_k(|x|) = g_k(|x|) * s_k * |x| and XLIN(|x|) = g_lin(|x|) * m_lin * |x| are rect's copies, Y(i) is
 the breakpoint cell's output against its input current (ideally w*min(i, E_c)), S(i) the summer's
-output against its input. Each is a table measured on one block (benches/model_blocks.sp); the model
+output against its input. Each is a table measured on one block (benches/model_rect.sp, model_cell.sp, model_summer.sp); the model
 interpolates them, log-linearly in current. The ideal law is the same formula with g = 1,
 Y(i) = w*min(i, E_c) and S(i) = i (benches/lawfit.py).
 
