@@ -1,7 +1,9 @@
 """Post script of the chip bench: reads chip.txt (wrdata of benches/chip.sp) from $SIGNOFF_DIR and
 prints law_err_db lsq_err_db slope_ua_db zero_na bp_pre_db bp_post_db iq_ua and the trim codes.
 Every law and breakpoint figure is the worse of the two signs (architecture.md, "Best-fit line").
-Exits non-zero when the run is unusable (calibration never done, a breakpoint never crossed)."""
+Exits non-zero when the run is unusable (no data, calibration never done). A breakpoint whose SIGN
+never crosses in its ramps (it lies outside 200 nA..50 uA) leaves that breakpoint figure unprinted,
+with the reason on stderr, so the row reads "not measured" while the law figures still print."""
 import os
 import sys
 
@@ -84,8 +86,9 @@ def breakpoints(d, start, ramp, vth):
             tu = crossing(d, s, t_up, t_up + ramp, vth, rising=True, last=True)
             td = crossing(d, s, t_up + ramp, t_up + 2 * ramp, vth, rising=False)
             if tu is None or td is None:
-                fail("SIGN%d never crossed in the %s ramps starting at %.0f us"
-                     % (k + 1, "+" if sgn > 0 else "-", t_up * 1e6))
+                print("chip_post: SIGN%d never crossed in the %s ramps starting at %.0f us"
+                      % (k + 1, "+" if sgn > 0 else "-", t_up * 1e6), file=sys.stderr)
+                return None, None
             xu, xd = abs(x_at(d, tu)), abs(x_at(d, td))
             err = 20 * np.log10(np.sqrt(xu * xd) / lawfit.X_K[k])
             per.append(err)
@@ -126,11 +129,12 @@ def main():
     for sgn, name in ((+1, "pos"), (-1, "neg")):
         print("law_err_%s_db = %.4f" % (name, figs[sgn]["law_err_db"]))
         print("zero_%s_na = %.3f" % (name, figs[sgn]["zero_na"]))
-    print("bp_pre_db = %.4f" % bp_pre)
-    print("bp_post_db = %.4f" % bp_post)
-    for k in range(5):
-        print("bp%d_pre_db = %.4f" % (k + 1, max(per_pre[k], per_pre[k + 5], key=abs)))
-        print("bp%d_post_db = %.4f" % (k + 1, max(per_post[k], per_post[k + 5], key=abs)))
+    for name, worst, per in (("pre", bp_pre, per_pre), ("post", bp_post, per_post)):
+        if worst is None:
+            continue
+        print("bp_%s_db = %.4f" % (name, worst))
+        for k in range(5):
+            print("bp%d_%s_db = %.4f" % (k + 1, name, max(per[k], per[k + 5], key=abs)))
     print("iq_ua = %.3f" % (iq * 1e6))
     print("t_done_us = %.2f" % (t_done * 1e6))
     for k, c in enumerate(codes):

@@ -81,17 +81,17 @@ C {lab_pin.sym} 1480 200 0 0 {name=l45 lab=IREF}
 C {lab_pin.sym} 1520 170 0 1 {name=l46 lab=VPU}
 C {lab_pin.sym} 1520 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPU[3:0] W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MPU: four PMOS units at 312.5 nA each, the reference of the IE copies} 1760 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPU[15:0] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPU: 16 PMOS units W=1 L=4 at 78 nA each, the reference of the IE copies} 1760 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 -200 0 0 {name=l49 lab=VPU}
 C {lab_pin.sym} 1820 -230 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 1820 -170 0 1 {name=l51 lab=VPU}
 C {lab_pin.sym} 1820 -200 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPE[5:1] W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MPE1..5: one PMOS unit each, 312.5 nA = E_nom by unit ratio (the trim absorbs the rest)} 1460 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPE[20:1] W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MPE: four MPU units for each IE, 312.5 nA = E_nom by unit ratio, interleaved; 16 um2 and strong-ish inversion for about 2 % sigma (a single W=1 L=1 unit gave about 5 %: the trim range could not cover it)} 1460 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 -200 0 0 {name=l37 lab=VPU}
 C {lab_pin.sym} 1520 -230 0 1 {name=l38 lab=VDD}
-C {lab_pin.sym} 1520 -170 0 1 {name=l39 lab=NE[5:1]}
+C {lab_pin.sym} 1520 -170 0 1 {name=l39 lab=NE[5:1],NE[5:1],NE[5:1],NE[5:1]}
 C {lab_pin.sym} 1520 -200 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -50 0 0 {name=MPEC[5:1] W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {MPEC1..5: cascodes on VBPC, so each DAC's IE does not move with its input voltage} 1460 10 0 0 0.2 0.2 {}

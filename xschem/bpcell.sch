@@ -15,36 +15,36 @@ C {ipin.sym} -400 240 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=VBNC}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=VBPC}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=ME0 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=ME0 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=ne0}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=EIN}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {ME0: EIN diode for E_c; W/L 1 at 316 nA puts EIN near 0.58 V, as VBN; 4 um2 for matching} 260 -20 0 0 0.2 0.2 {}
+T {ME0: EIN diode for E_c; W 2 L 16: 32 um2 and gm/I 12.5/V at 316 nA (strong-ish inversion) for a trip copy within about 1.5 % sigma (2/2 gave about 9 %: the trim range could not cover it); EIN near 0.68 V} 260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MEC W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=EIN}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=ne0}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MEC: high-swing cascode on VBNC: holds ME0 V_DS at about 0.16 V, the same as its copies (nfet_01v8 DIBL is 1 %/0.1 V)} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MX W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MX W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l9 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 sig_type=std_logic lab=EIN}
 C {lab_pin.sym} 1620 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MX: 1:1 copy of E_c sunk from the sense node: sets the trip point} 1660 -20 0 0 0.2 0.2 {}
+T {MX: 1:1 copy of E_c sunk from the sense node: sets the trip point; the size of ME0, for matching} 1660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MXC W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l13 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 2280 0 0 0 {name=l14 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 2320 30 0 1 {name=l15 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 2320 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {MXC: cascode as MEC, so the trip copy matches E_c within 0.1 %} 2360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MA[7:0] W=1.9775 L=2 nf=1 mult=1 ad=0.5735 as=0.5735 pd=4.535 ps=4.535 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MA[7:0] W=1.9775 L=16 nf=1 mult=1 ad=0.5735 as=0.5735 pd=4.535 ps=4.535 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 1 {name=l17 sig_type=std_logic lab=na}
 C {lab_pin.sym} 180 220 0 0 {name=l18 sig_type=std_logic lab=EIN}
 C {lab_pin.sym} 220 250 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 220 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {MA[7:0]: w copy of E_c into A: 8 units of W 2*7.91/8, one draw each} 260 200 0 0 0.2 0.2 {}
+T {MA[7:0]: w copy of E_c into A: 8 units of W 2*7.91/8 L 16 (the L of ME0), one draw each} 260 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=MAC W=15.82 L=1 nf=1 mult=1 ad=4.5878 as=4.5878 pd=32.22 ps=32.22 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 190 0 1 {name=l21 sig_type=std_logic lab=A}
 C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=VBNC}

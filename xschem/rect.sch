@@ -8,8 +8,10 @@ T {rect: full-wave input rectifier (comparator paper Fig. 8/9). IN is the sense 
 the n follower (gate VO, source IN) draws from D, the p follower (body = IN) feeds the flip N1:N2, whose copy also
 sinks from D. |x| flows in ONE diode D; every copy is taken from D. D and every copy are self-cascoded
 (bottom L=1, top L=0.5, both LVT), each a single wide device: 33 instances in all, for simulation time.
-Copy ratios are width ratios (the kit's continuous model scales smoothly with W above about 7 um; below it
-steps, so XC5 is four W=8 devices in series).} -40 -300 0 0 0.3 0.3 {}
+Copy ratios are W/L ratios (the kit's continuous model scales smoothly with W above about 7 um; below it
+steps, so XC5 is four W=9.32 devices in series). XC2..XC4 are longer (L 1.5 and 2) for gate area against
+V_T mismatch (each copy under 3 % sigma against D at its breakpoint); their W carries a trim for the kit's
+V_T step between L=1 and the longer bins.} -40 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -40 -100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -40 -70 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -40 -40 0 0 {name=p3 lab=IN}
@@ -138,54 +140,54 @@ C {lab_pin.sym} 1280 600 0 0 {name=l74 lab=VBPC}
 C {lab_pin.sym} 1320 630 0 0 {name=l75 lab=XC5}
 C {lab_pin.sym} 1320 600 0 0 {name=l76 lab=VDD}
 T {XC5 limit and common gate on VBPC, LVT 16/1: linear to 1 uA (|x| = 100 uA); clips far above} 1360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=MK4B W=6.32 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=MK4B W=16.28 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 1280 800 0 0 {name=l78 lab=G1}
 C {lab_pin.sym} 1320 830 0 0 {name=l79 lab=K4A}
 C {lab_pin.sym} 1320 800 0 0 {name=l80 lab=VDD}
-T {XC4 bottom: 0.0316 of D} 1360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1000 0 0 {name=MK4T W=12.64 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {XC4 bottom: 0.0316 of D at L=2 for matching (6.32/1 had 4.8 % sigma over 10 seeds, 16.28/2: 2.1 %); W 1.29x 12.64: the L=2 kit model reads 0.76 of L=1 at one W/L in weak inversion (tt; ss 0.79, ff 0.77)} 1360 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1000 0 0 {name=MK4T W=32.56 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l81 lab=K4A}
 C {lab_pin.sym} 1280 1000 0 0 {name=l82 lab=G1}
 C {lab_pin.sym} 1320 1030 0 0 {name=l83 lab=K4}
 C {lab_pin.sym} 1320 1000 0 0 {name=l84 lab=VDD}
-T {XC4 top} 1360 980 0 0 0.2 0.2 {}
+T {XC4 top: W/L 4x the bottom, area as the bottom (top mismatch counts about 1/5)} 1360 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MK4L W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l85 lab=K4}
 C {lab_pin.sym} 1280 1200 0 0 {name=l86 lab=VBPC}
 C {lab_pin.sym} 1320 1230 0 0 {name=l87 lab=XC4}
 C {lab_pin.sym} 1320 1200 0 0 {name=l88 lab=VDD}
 T {limit and common gate: 2/4 on VBPC clips at about 2.5 uA = 8 E_nom} 1360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1400 0 0 {name=MK3B W=20 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1400 0 0 {name=MK3B W=52.8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1370 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1280 1400 0 0 {name=l90 lab=G1}
 C {lab_pin.sym} 1320 1430 0 0 {name=l91 lab=K3A}
 C {lab_pin.sym} 1320 1400 0 0 {name=l92 lab=VDD}
-T {XC3 bottom: 0.1 of D} 1360 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1600 0 0 {name=MK3T W=40 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {XC3 bottom: 0.1 of D at L=2 for matching (20/1: 3.0 % sigma, 52.8/2: 1.6 %); W 1.32x 40 for the L=2 model step, as XC4} 1360 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1600 0 0 {name=MK3T W=105.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 1570 0 0 {name=l93 lab=K3A}
 C {lab_pin.sym} 1280 1600 0 0 {name=l94 lab=G1}
 C {lab_pin.sym} 1320 1630 0 0 {name=l95 lab=K3}
 C {lab_pin.sym} 1320 1600 0 0 {name=l96 lab=VDD}
-T {XC3 top} 1360 1580 0 0 0.2 0.2 {}
+T {XC3 top: W/L 4x the bottom, area as the bottom} 1360 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 200 0 0 {name=MK3L W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 170 0 0 {name=l97 lab=K3}
 C {lab_pin.sym} 1880 200 0 0 {name=l98 lab=VBPC}
 C {lab_pin.sym} 1920 230 0 0 {name=l99 lab=XC3}
 C {lab_pin.sym} 1920 200 0 0 {name=l100 lab=VDD}
 T {limit and common gate, as XC4} 1960 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 400 0 0 {name=MK2B W=63.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 400 0 0 {name=MK2B W=120.7 L=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 370 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1880 400 0 0 {name=l102 lab=G1}
 C {lab_pin.sym} 1920 430 0 0 {name=l103 lab=K2A}
 C {lab_pin.sym} 1920 400 0 0 {name=l104 lab=VDD}
-T {XC2 bottom: 0.316 of D} 1960 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 600 0 0 {name=MK2T W=126.4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {XC2 bottom: 0.316 of D at L=1.5 for matching (63.2/1: 2.7 % sigma, 120.7/1.5: 1.9 %); W 1.27x 94.8 for the L=1.5 model step} 1960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 600 0 0 {name=MK2T W=241.4 L=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1920 570 0 0 {name=l105 lab=K2A}
 C {lab_pin.sym} 1880 600 0 0 {name=l106 lab=G1}
 C {lab_pin.sym} 1920 630 0 0 {name=l107 lab=K2}
 C {lab_pin.sym} 1920 600 0 0 {name=l108 lab=VDD}
-T {XC2 top} 1960 580 0 0 0.2 0.2 {}
+T {XC2 top: W/L 4x the bottom, area as the bottom} 1960 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 800 0 0 {name=MK2L W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 770 0 0 {name=l109 lab=K2}
 C {lab_pin.sym} 1880 800 0 0 {name=l110 lab=VBPC}
@@ -222,5 +224,6 @@ C {lab_pin.sym} 2480 200 0 0 {name=l130 lab=VO}
 C {lab_pin.sym} 2520 230 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 2520 200 0 0 {name=l132 lab=VDD}
 T {loop compensation at VO, MOS cap to VDD (about 1.4 pF when VO is low)} 2560 180 0 0 0.2 0.2 {}
-T {Run (round 3): benches/headroom.sp and benches/loop.sp at tt, slow and fast (signoff sim); scratch DC copy sweep and a
-250 kHz sine check (300 nA and 30 uA peak against the same sine at 250 Hz) at tt. See notes/rect-*.md for what is open.} -40 -450 0 0 0.25 0.25 {}
+T {Run (round 4): benches/headroom.sp and benches/loop.sp at tt, slow and fast (signoff sim); scratch DC copy sweep, a
+250 kHz sine check (300 nA and 30 uA peak against the same sine at 250 Hz) and a 10-seed mismatch DC run at the
+breakpoints, at tt. See notes/rect-*.md for what is open.} -40 -450 0 0 0.25 0.25 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {summer: every Y and XLIN is sourced into the NMOS diode at SUM; one flip (MN1 with cascode MN1C)
 into a high-swing cascode PMOS mirror (MP0/MP0C reference, MP1/MP1C output) that sources OUT into the
-0.6 to 1.2 V load. Gain 1. The cascode gate VPC is made here by MPB (a narrow LVT diode) so that it
+0.6 to 1.2 V load. Gain 17/16, which centres the law's slope. The cascode gate VPC is made here by MPB (a narrow LVT diode) so that it
 tracks the LVT cascodes over corners. Full scale 16.2 uA at 100 uA input.} -400 -560 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
@@ -64,14 +64,14 @@ C {lab_pin.sym} 580 -100 0 0 {name=l17 lab=VPC}
 C {lab_pin.sym} 620 -130 0 1 {name=l18 lab=N2}
 C {lab_pin.sym} 620 -70 0 1 {name=l19 lab=NG}
 C {lab_pin.sym} 620 -100 0 1 {name=l20 lab=N2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MP1[15:0] W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MP1: 1:1 output copy of MP0, unit by unit} 860 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -250 0 0 {name=MP1[16:0] W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1: output copy of MP0, 17 units against 16: a gain of 1.0625 centres the law's slope (the |x| copies and the summer together read 3.5 % low at tt and 12 % low at slow, build/me chip runs)} 860 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -250 0 0 {name=l21 lab=NG}
 C {lab_pin.sym} 920 -280 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 920 -220 0 1 {name=l23 lab=N3}
 C {lab_pin.sym} 920 -250 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MP1C[15:0] W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MP1C: output cascode on VPC, the same as MP0C} 860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -100 0 0 {name=MP1C[16:0] W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MP1C: output cascode on VPC, one unit for each MP1 unit, as MP0C} 860 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -100 0 0 {name=l25 lab=VPC}
 C {lab_pin.sym} 920 -130 0 1 {name=l26 lab=N3}
 C {lab_pin.sym} 920 -70 0 1 {name=l27 lab=OUT}

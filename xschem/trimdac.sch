@@ -19,19 +19,19 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=VBN}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=VBNC}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=VBP}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=VBPC}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MI0 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MI0 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=ni0}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=IE}
 C {lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {MI0: IE diode, 316 nA in; W/L 1 as in the cell} 260 -20 0 0 0.2 0.2 {}
+T {MI0: IE diode, 316 nA in; W 2 L 16 as the cell's ME0: 32 um2 at gm/I 12.5/V, for about 1.5 % sigma of the flip} 260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MIC W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=IE}
 C {lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=ni0}
 C {lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {MIC: high-swing cascode on VBNC: same V_DS as the flip copy} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MI1 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MI1 W=2 L=16 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l9 sig_type=std_logic lab=ni1}
 C {lab_pin.sym} 1580 0 0 0 {name=l10 sig_type=std_logic lab=IE}
 C {lab_pin.sym} 1620 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
