@@ -1,10 +1,11 @@
 """Writes the datasheet's plots (docs/*.png) from the last sign-off run's chip bench at tt.
 
     build/venv/bin/pip install matplotlib     (once; the plots are not part of CI)
-    build/venv/bin/python3 docs/plots.py [RUN]
+    build/venv/bin/python3 docs/plots.py [RUN [LABEL]]
 
-RUN defaults to build/signoff/scrpwl/spec/chip/tt, the folder of `make test`'s chip run at tt; each
-plot's title names it. The PNGs are generated files, committed with this generator.
+RUN defaults to build/signoff/scrpwl/spec/chip/tt, the folder of `make test`'s chip run at tt; LABEL
+(for example the commit that was run) and RUN are written into each plot's title. The PNGs are
+generated files, committed with this generator.
 """
 import os
 import sys
@@ -21,7 +22,7 @@ import lawfit  # noqa: E402
 
 def main():
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/scrpwl/spec/chip/tt"
-    tag = "run: " + run
+    tag = "run: " + run + ("" if len(sys.argv) < 3 else ", " + sys.argv[2])
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
     for name, style in (("pos", "o-"), ("neg", "s--")):
         d = np.loadtxt(os.path.join(run, "law_%s.txt" % name))
