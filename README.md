@@ -41,8 +41,9 @@ at tt.
 | OpenROAD flow of cal_ctrl: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 797 ns, 0.194 ns | slow and fast | met |
 | project rows: slope 0.25 uA/dB +/-10 %; rect dV_IN <= 40 mV; V_DS match <= 50 mV; loop phase margin >= 45 deg | | 0.265 uA/dB (fast); 2.1 mV (slow); 35.7 mV (tt); 50.8 deg (fast) | | met |
 
-The verdict of that run was SIGNOFF FAIL, before its two missed rows were entered in signoff/pending;
-with them entered the verdict is SIGNOFF OPEN. Only **SIGNOFF PASS** is signed off.
+The verdict of that run was SIGNOFF FAIL, before its two missed rows were entered in signoff/pending.
+`.ci/run` on a clean clone of commit e50550b (the same design, with the pending list) gave the same
+figures and SIGNOFF OPEN in 11 minutes on 8 cores. Only **SIGNOFF PASS** is signed off.
 
 ## Two commands
 
