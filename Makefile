@@ -5,7 +5,7 @@ SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bias rect trimdac bpcell summer calsteer   # the leaf cells (xschem/CELL.sch)
-NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(wildcard xschem/*.sch))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG   := signoff/scrpwl.toml
 # the bench post scripts and the model run on the project's own Python, build/venv (numpy from PyPI);
 # signoff/scrpwl.toml names its interpreter

@@ -112,8 +112,7 @@ def main():
     bp_post, per_post = breakpoints(d, RAMP_POST, RAMP_POST_T, vth)
     figs = {}
     for sgn in (+1, -1):
-        x = lawfit.staircase() * sgn
-        wins = [tuple(STAIR[sgn] + t for t in stair_window(i)) for i in range(len(x))]
+        wins = [tuple(STAIR[sgn] + t for t in stair_window(i)) for i in range(len(lawfit.staircase()))]
         out = [window_mean(d, "i_load", *w) for w in wins]
         xin = [window_mean(d, "i_if", *w) for w in wins]
         figs[sgn] = lawfit.law_figures(np.abs(xin), np.array(out))
