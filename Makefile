@@ -5,13 +5,13 @@ SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bias rect trimdac bpcell summer calsteer   # the leaf cells (xschem/CELL.sch)
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice)
 CONFIG   := signoff/scrpwl.toml
 # the bench post scripts and the model run on the project's own Python, build/venv (numpy from PyPI);
 # signoff/scrpwl.toml names its interpreter
 VENV     := $(CURDIR)/build/venv
 
-.PHONY: setup netlist sim test logic flow clean
+.PHONY: setup netlist sim test unit crossings logic flow clean
 
 # Set-up on a fresh machine: Debian's venv module and patch (the fault check applies a patch), and a
 # virtual environment with numpy. The EDA tools (signoff, ngspice, xschem, Icarus, OpenROAD) and the
@@ -26,19 +26,34 @@ $(VENV)/.ready:
 
 netlist: $(NETLISTS)
 
-# xschem writes each leaf as a .subckt; a run that leaves no .subckt fails here.
+# xschem writes each leaf as a .subckt; a run that leaves no .subckt fails here. The lvs/ netlists
+# leave out the estimated wiring and wells (instances with lvs_ignore=open; doc/design.md).
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; cat build/xschem/$*.log; exit 1; }
 
+build/xschem/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(CURDIR)/build/xschem/lvs -N $*.spice $< >build/xschem/lvs/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "lvs netlist of $* has no .subckt"; cat build/xschem/lvs/$*.log; exit 1; }
+
 sim: setup netlist build/cal_ctrl
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 
-test: setup netlist build/cal_ctrl
+# the measurement code's own tests (tests/cases); a case listed in tests/misses may fail
+unit: setup
+	$(VENV)/bin/python3 tests/run.py
+
+test: setup netlist build/cal_ctrl unit
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
 	signoff run $(CONFIG)
+
+# the short benches at sf 1.98 V and fs 1.62 V (outside CI): writes doc/crossings.md
+crossings: setup netlist build/cal_ctrl
+	$(VENV)/bin/python3 benches/crossings.py
 
 # ---- Calibration logic (cal_ctrl) ----
 CAL_RTL := rtl/cal_ctrl.sv

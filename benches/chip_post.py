@@ -1,9 +1,11 @@
 """Post script of the chip bench: reads chip.txt (wrdata of benches/chip.sp) from $SIGNOFF_DIR and
 prints law_err_db lsq_err_db slope_ua_db zero_na bp_pre_db bp_post_db iq_ua and the trim codes.
-Every law and breakpoint figure is the worse of the two signs (architecture.md, "Best-fit line").
-Exits non-zero when the run is unusable (no data, calibration never done). A breakpoint whose SIGN
-never crosses in its ramps (it lies outside 200 nA..50 uA) leaves that breakpoint figure unprinted,
-with the reason on stderr, so the row reads "not measured" while the law figures still print."""
+Every law and breakpoint figure is the worse of the two signs, read on held DC levels: the law and the
+breakpoints after trim on the 31-point staircase, the breakpoints before trim on the knee points (the
+staircase's points on either side of each breakpoint); a breakpoint is the knee of out(|x|)
+(lawfit.knee). Each SIGN's trip on the post-trim ramps is printed beside them (a ramp reading). Exits non-zero when the run is unusable (no data, calibration never done). A knee that cannot be
+read leaves the breakpoint figures unprinted, with the reason on stderr, so the row reads "not
+measured" while the law figures still print."""
 import os
 import sys
 
@@ -15,23 +17,36 @@ import lawfit  # noqa: E402
 COLS = ["i_vdd", "i_load", "i_if", "sign1", "sign2", "sign3", "sign4", "sign5", "done"] + \
        ["t%d" % i for i in range(25)]
 # The time line of benches/chip.sp
-RAMP_PRE, RAMP_PRE_T = 15e-6, 25e-6      # the four pre-trim ramps (up +, down +, up -, down -)
-CAL = 120e-6                             # reset released: calibration starts
-RAMP_POST, RAMP_POST_T = 410e-6, 50e-6   # the four post-trim ramps
-IDLE = (615e-6, 625e-6)
-STAIR = {+1: 625e-6, -1: 788e-6}
+KNEES = {+1: 15e-6, -1: 91e-6}           # pre-trim knee points, codes 16
+KNEE_N = [5 * (i // 2) + 2 + i % 2 for i in range(12)]   # their staircase indices, kneek() in the deck
+CAL = 170e-6                             # reset released: calibration starts
+RAMP_POST, RAMP_POST_T = 460e-6, 25e-6   # the four post-trim ramps: SIGN's trips
+IDLE = (565e-6, 575e-6)
+STAIR = {+1: 575e-6, -1: 738e-6}
+
+
+def dwell_window(t0, d):
+    """the last 40 % of a dwell"""
+    return t0 + 0.6 * d, t0 + d - 0.1e-6
 
 
 def stair_window(i):
-    """Averaging window of staircase point i: the last 40 % of its dwell (28 us for the first point,
-    8 us up to point 10, then 3 us), as stairk() in the deck."""
+    """Averaging window of staircase point i (stairk() in the deck: 28 us for the first point, 8 us
+    up to point 10, then 3 us)."""
     if i == 0:
-        t0, d = 0.0, 28e-6
-    elif i < 10:
-        t0, d = 28e-6 + 8e-6 * (i - 1), 8e-6
-    else:
-        t0, d = 100e-6 + 3e-6 * (i - 10), 3e-6
-    return t0 + 0.6 * d, t0 + d - 0.1e-6
+        return dwell_window(0.0, 28e-6)
+    if i < 10:
+        return dwell_window(28e-6 + 8e-6 * (i - 1), 8e-6)
+    return dwell_window(100e-6 + 3e-6 * (i - 10), 3e-6)
+
+
+def knee_window(i):
+    """Averaging window of knee point i (kneei() in the deck: 28 us, then 8 us for three, then 3 us)."""
+    if i == 0:
+        return dwell_window(0.0, 28e-6)
+    if i < 4:
+        return dwell_window(28e-6 + 8e-6 * (i - 1), 8e-6)
+    return dwell_window(52e-6 + 3e-6 * (i - 4), 3e-6)
 
 
 def fail(msg):
@@ -74,26 +89,43 @@ def x_at(d, t):
     return float(np.interp(t, d["t"], d["i_if"]))
 
 
-def breakpoints(d, start, ramp, vth):
-    """Worst location error (dB) of the five breakpoints over both signs, up and down averaged."""
-    worst = 0.0
+def held(d, start, windows):
+    """(|x|, out) averaged over each window after start"""
+    w = [tuple(start + t for t in win) for win in windows]
+    return (np.abs([window_mean(d, "i_if", *v) for v in w]), np.array([window_mean(d, "i_load", *v) for v in w]))
+
+
+def breakpoints(points):
+    """Breakpoint errors (dB) read from the law on held DC levels: lawfit.knee on the points of each
+    sign, per breakpoint the worse of the two signs. None, with the reason on stderr, where a knee
+    cannot be read. points: {sign: (|x|, out)}."""
     per = []
-    for sgn, t_up in ((+1, start), (-1, start + 2 * ramp)):
+    for sgn, (x, out) in sorted(points.items()):
+        try:
+            per.append([20 * np.log10(lawfit.knee(x, out, xk, outer=2.6, least=2) / xk) for xk in lawfit.X_K])
+        except ValueError as err:
+            print("chip_post: %s sign: %s" % ("+" if sgn > 0 else "-", err), file=sys.stderr)
+            return None
+    return [lawfit.worst_db(pair) for pair in zip(*per)]
+
+
+def sign_trips(d, start, ramp, vth):
+    """SIGN_k's trip on the same ramps (printed beside the law's knee): the last rise on the up ramp,
+    the first fall on the down ramp, averaged geometrically; per breakpoint the worse sign. None for a
+    SIGN that does not cross."""
+    per = []
+    for t_up in (start, start + 2 * ramp):
+        errs = []
         for k in range(5):
             s = "sign%d" % (k + 1)
-            # up ramp: the last rise (a ramp that starts with a sign reversal can glitch first);
-            # down ramp: the first fall (it starts from the up ramp's top with no jump)
             tu = crossing(d, s, t_up, t_up + ramp, vth, rising=True, last=True)
             td = crossing(d, s, t_up + ramp, t_up + 2 * ramp, vth, rising=False)
             if tu is None or td is None:
-                print("chip_post: SIGN%d never crossed in the %s ramps starting at %.0f us"
-                      % (k + 1, "+" if sgn > 0 else "-", t_up * 1e6), file=sys.stderr)
-                return None, None
-            xu, xd = abs(x_at(d, tu)), abs(x_at(d, td))
-            err = 20 * np.log10(np.sqrt(xu * xd) / lawfit.X_K[k])
-            per.append(err)
-            worst = max(worst, abs(err))
-    return worst, per
+                return None
+            xs = np.sqrt(abs(x_at(d, tu)) * abs(x_at(d, td)))
+            errs.append(20 * np.log10(xs / lawfit.X_K[k]))
+        per.append(errs)
+    return [lawfit.worst_db(pair) for pair in zip(*per)]
 
 
 def main():
@@ -108,16 +140,16 @@ def main():
     for k in range(5):
         bits = [d["t%d" % (5 * k + b)][-1] > vth for b in range(5)]
         codes.append(sum(1 << b for b, on in enumerate(bits) if on))
-    bp_pre, per_pre = breakpoints(d, RAMP_PRE, RAMP_PRE_T, vth)
-    bp_post, per_post = breakpoints(d, RAMP_POST, RAMP_POST_T, vth)
+    stair = {sgn: held(d, STAIR[sgn], [stair_window(i) for i in range(len(lawfit.staircase()))])
+             for sgn in (+1, -1)}
+    knees = {sgn: held(d, KNEES[sgn], [knee_window(i) for i in range(len(KNEE_N))]) for sgn in (+1, -1)}
+    bps = {"pre": breakpoints(knees), "post": breakpoints(stair)}
+    trips = {"post": sign_trips(d, RAMP_POST, RAMP_POST_T, vth)}
     figs = {}
-    for sgn in (+1, -1):
-        wins = [tuple(STAIR[sgn] + t for t in stair_window(i)) for i in range(len(lawfit.staircase()))]
-        out = [window_mean(d, "i_load", *w) for w in wins]
-        xin = [window_mean(d, "i_if", *w) for w in wins]
-        figs[sgn] = lawfit.law_figures(np.abs(xin), np.array(out))
+    for sgn, (x, out) in stair.items():
+        figs[sgn] = lawfit.law_figures(x, out)
         np.savetxt(os.path.join(run, "law_%s.txt" % ("pos" if sgn > 0 else "neg")),
-                   np.column_stack([np.abs(xin), out]), header="x_A out_A")
+                   np.column_stack([x, out]), header="x_A out_A")
     worse = max(figs.values(), key=lambda f: f["law_err_db"])
     iq = -window_mean(d, "i_vdd", *IDLE)
     print("law_err_db = %.4f" % worse["law_err_db"])
@@ -128,12 +160,14 @@ def main():
     for sgn, name in ((+1, "pos"), (-1, "neg")):
         print("law_err_%s_db = %.4f" % (name, figs[sgn]["law_err_db"]))
         print("zero_%s_na = %.3f" % (name, figs[sgn]["zero_na"]))
-    for name, worst, per in (("pre", bp_pre, per_pre), ("post", bp_post, per_post)):
-        if worst is None:
-            continue
-        print("bp_%s_db = %.4f" % (name, worst))
-        for k in range(5):
-            print("bp%d_%s_db = %.4f" % (k + 1, name, max(per[k], per[k + 5], key=abs)))
+    for name in ("pre", "post"):
+        if bps[name] is not None:
+            print("bp_%s_db = %.4f" % (name, max(abs(e) for e in bps[name])))
+            for k, e in enumerate(bps[name]):
+                print("bp%d_%s_db = %.4f" % (k + 1, name, e))
+        if trips.get(name) is not None:
+            for k, e in enumerate(trips[name]):
+                print("bp%d_sign_%s_db = %.4f" % (k + 1, name, e))
     print("iq_ua = %.3f" % (iq * 1e6))
     print("t_done_us = %.2f" % (t_done * 1e6))
     for k, c in enumerate(codes):

@@ -49,6 +49,37 @@ def minimax_line(db, out):
     return m, c, err
 
 
+def knee(x, out, xk, inner=1.5, outer=2.5, least=5):
+    """Breakpoint read from the law: where the straight lines fitted to out(|x|) on either side of the
+    nominal breakpoint xk meet. The windows xk/outer..xk/inner and xk*inner..xk*outer hold no other
+    breakpoint (they are 3.16x apart). Raises ValueError on too few points, no step down in slope, or a
+    knee outside xk/inner..xk*inner."""
+    x = np.abs(np.asarray(x, float))
+    out = np.asarray(out, float)
+    if x.shape != out.shape or not (np.isfinite(x).all() and np.isfinite(out).all()):
+        raise ValueError("knee: x and out must be finite and of one length")
+    lo = (x >= xk / outer) & (x <= xk / inner)
+    hi = (x >= xk * inner) & (x <= xk * outer)
+    if lo.sum() < least or hi.sum() < least:
+        raise ValueError("knee at %.3g A: %d and %d points in the windows" % (xk, lo.sum(), hi.sum()))
+    b1, a1 = np.polyfit(x[lo], out[lo], 1)
+    b2, a2 = np.polyfit(x[hi], out[hi], 1)
+    if not b1 > b2:
+        raise ValueError("knee at %.3g A: slope does not step down (%.4g, %.4g)" % (xk, b1, b2))
+    xs = (a2 - a1) / (b1 - b2)
+    if not xk / inner <= xs <= xk * inner:
+        raise ValueError("knee at %.3g A: lines meet at %.3g A, outside the windows" % (xk, xs))
+    return float(xs)
+
+
+def worst_db(errs):
+    """The error of largest magnitude, with its sign."""
+    errs = list(errs)
+    if not errs:
+        raise ValueError("worst_db: no values")
+    return max(errs, key=abs)
+
+
 def law_figures(x, out):
     """Figures of one sign: x (A, one sign) and out (A). Returns a dict in the bench's units."""
     db = 20 * np.log10(np.abs(np.asarray(x, float)) / 1e-9)      # dB re 1 nA

@@ -1,7 +1,7 @@
-"""Writes the datasheet's plots (docs/*.png) from the last sign-off run's chip bench at tt.
+"""Writes the datasheet's plots (doc/*.png) from the last sign-off run's chip bench at tt.
 
     build/venv/bin/pip install matplotlib     (once; the plots are not part of CI)
-    build/venv/bin/python3 docs/plots.py [RUN [LABEL]]
+    build/venv/bin/python3 doc/plots.py [RUN [LABEL]]
 
 RUN defaults to build/signoff/scrpwl/spec/chip/tt, the folder of `make test`'s chip run at tt; LABEL
 (for example the commit that was run) and RUN are written into each plot's title. The PNGs are
@@ -49,7 +49,7 @@ def main():
     ax1.set_title("scrpwl DC law at tt, 1.8 V, 27 C\n" + tag, fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(HERE, "law_tt.png"), dpi=90)
-    print("wrote docs/law_tt.png from", run)
+    print("wrote doc/law_tt.png from", run)
 
 
 if __name__ == "__main__":

@@ -74,7 +74,7 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 | model/ | the Python model (law from block figures, trim steps, output noise) and its command bench |
 | signoff/ | sign-off configuration, the locked limits, the pending list, the fault patch |
 | notes/ | design failures met (cause and fix), the review table (notes/design-review.md) |
-| docs/ | datasheet and its plots |
+| doc/ | datasheet and its plots |
 
 ## Open
 

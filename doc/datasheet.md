@@ -2,8 +2,8 @@
 
 Current-mode logarithmic RSSI detector, SKY130 1.8 V devices. Every figure below comes from the
 sign-off run `make test` on commit e75f4a6 (2026-12-25, this machine), simulated on the schematic
-netlists (no layout is drawn yet), unless its line names another run. The plot is docs/law_tt.png,
-made by docs/plots.py from that run's chip bench at tt.
+netlists (no layout is drawn yet), unless its line names another run. The plot is doc/law_tt.png,
+made by doc/plots.py from that run's chip bench at tt.
 
 ## Function
 
