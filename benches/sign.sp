@@ -1,54 +1,52 @@
-* sign: trimdac + bpcell at code 16; time for SIGN to resolve +/-10 nA around the trip point
-* (architecture.md "Benches"; design review R2 and R5).
-* XIN is fed through a copy of rect's s_1 output stage (design review R2): an ideal current into a copy
-* of rect's diode D (self-cascoded pfet_01v8_lvt W=200 L=1 under W=400 L=0.5), the s_1 copy of the same
-* sizes (MK1B, MK1T), and its limit and common-gate device MK1L (pfet_01v8 W=2 L=4 on VBPC) into XIN,
-* so XIN sees the copy's real output node and the large copy device stays off the sense node.
-* The trip point is found in this run, by bisection on SIGN at the operating point; then a transient
-* holds trip - 10 nA for 5 us, steps to trip + 10 nA, holds 5 us and steps back (currents at XIN).
-* Prints: trip_na (XIN current at the trip), ec_na (E_c from the DAC), trip_err_pct,
-* t_rise_us, t_fall_us and t_sign_us (the worse edge, step to SIGN at VDD/2).
-* The cells (trimdac, bpcell), models, corner and temperature are supplied by signoff.
-
-* bias nets, each made as the bias block defines it: an ideal current into a diode of its size
+sign: SIGN of breakpoint cell 1 against +/-10 nA at its trip, and its trip against the knee of Y
+* The real neighbours: bias from a bench IREF, calsteer with SEL1 set (reference R1 into IN, as in
+* calibration), rect fed from that current, five trimdacs at code 16 and five cells on rect's copies,
+* the summer on SUM into the load. Cell 1 is judged; ammeters on its XIN, EIN and Y.
+* The trip is found by two DC sweeps of the R1 current (20 nA steps over 100 nA..1 uA, then 0.5 nA steps
+* over the bracket, SIGN interpolated at VDD/2); the knee of
+* Y by two DC sweeps, lines fitted below (0.55..0.85 of the trip's R1 current) and above (1.15..1.45),
+* where they meet. Then a transient holds XIN at trip - 10 nA for 5 us, steps to trip + 10 nA, holds
+* 5 us and steps back.
+* Prints: trip_na (XIN current at the trip), ec_na (E_c from the DAC), trip_err_pct, knee_na,
+* trip_knee_db (trip against the knee, dB), xin_lo_na, xin_hi_na, t_rise_us, t_fall_us and t_sign_us
+* (the worse edge, step to SIGN at VDD/2).
+* signoff supplies the models, corner, temperature and the cells.
+.param vdump={0.5*vdd}
 vdd vdd 0 {vdd}
-ibn vdd vbn 1.25u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1
-ibnc vdd vbnc 1.25u
-xbnc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4
-ibp vbp 0 1.25u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1
-ibpc vbpc 0 1.25u
-xbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4
-
-* trim DAC at code 16 (T4 high), E_nom from an ideal 316 nA into IE
-ie vdd ie 316n
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-xdac vdd 0 ie t4 t3 t2 t1 t0 eout 0 vbn vbnc vbp vbpc trimdac
-* ammeter on E_c
+iref vdd iref 5u
+vdump dump 0 {vdump}
+vload out 0 {vload}
+vhi hi 0 {vdd}
+* the other references off, their pins at DUMP's voltage; IF pin with its source's 100 Mohm || 0.5 pF
+vr r 0 {vdump}
+vmid mid 0 {0.5*vdd}
+rif if mid 100Meg
+cif if mid 0.5p
+* reference R1: isrc is the level, istep the step
+vrs vrs 0 {vdd}
+isrc vrs r1 300n
+istep vrs r1 pulse(0 20n 5u 1n 1n 5u 20u)
+xbias vdd 0 iref vbn vbnc vbp vbpc ie1 ie2 ie3 ie4 ie5 bias
+xsteer vdd 0 if in r1 r r r r hi 0 0 0 0 dump calsteer
+xrect vdd 0 in xc1 xc2 xc3 xc4 xc5 sum vbn vbnc vbp vbpc rect
+* cell 1 under test, ammeters on XIN, EIN and Y
+vxin xc1 xin 0
+xdac1 vdd 0 ie1 hi 0 0 0 0 eout 0 vbn vbnc vbp vbpc trimdac
 vec eout ein 0
+xcell1 vdd 0 xin ein y1 sign vbn vbnc vbp vbpc bpcell
+vy1 y1 sum 0
+* cells 2 to 5 load rect's other copies, all at code 16
+xdac2 vdd 0 ie2 hi 0 0 0 0 e2 0 vbn vbnc vbp vbpc trimdac
+xcell2 vdd 0 xc2 e2 sum sign2 vbn vbnc vbp vbpc bpcell
+xdac3 vdd 0 ie3 hi 0 0 0 0 e3 0 vbn vbnc vbp vbpc trimdac
+xcell3 vdd 0 xc3 e3 sum sign3 vbn vbnc vbp vbpc bpcell
+xdac4 vdd 0 ie4 hi 0 0 0 0 e4 0 vbn vbnc vbp vbpc trimdac
+xcell4 vdd 0 xc4 e4 sum sign4 vbn vbnc vbp vbpc bpcell
+xdac5 vdd 0 ie5 hi 0 0 0 0 e5 0 vbn vbnc vbp vbpc trimdac
+xcell5 vdd 0 xc5 e5 sum sign5 vbn vbnc vbp vbpc bpcell
+xsum vdd 0 sum out vbn vbnc vbp vbpc summer
 
-* copy of rect's s_1 output stage (rect.sch: MD1/MD2, MK1B/MK1T, MK1L); isrc is the |x| current,
-* istep the +20 nA step
-xd1 da d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1
-xd2 d d da vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5
-isrc d 0 300n
-istep d 0 pulse(0 20n 5u 1n 1n 5u 20u)
-xk1b k1a d vdd vdd sky130_fd_pr__pfet_01v8_lvt W=200 L=1
-xk1t nc d k1a vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.5
-xcg ncg vbpc nc vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ammeter on the XIN current
-vxin ncg xin 0
-
-* the cell; Y into the summer's node, an ideal 0.55 V
-vy y 0 0.55
-xcell vdd 0 xin ein y sign vbn vbnc vbp vbpc bpcell
-
-.save v(sign) v(xin) v(vdd) i(vxin) i(vec)
+.save v(sign) v(xin) v(vdd) i(vxin) i(vec) i(vy1)
 
 .control
 set num_threads=1
@@ -70,68 +68,100 @@ let vhh=0
 let tr=-1
 let tf=-1
 let k=1
-* ---- trip point: bisection on SIGN, 0.01 nA resolution over 150 nA..3 uA of isrc ----
+let slope=0
+let j=0
+let jt=0
+let a1=0
+let b1=0
+let a2=0
+let b2=0
+let st=0
+let kb=0
+let cb=0
+let ka=0
+let ca=0
+let knee=0
+* ---- trip point: a coarse DC sweep of isrc brackets SIGN's rise, a fine one over the bracket ----
 op
 let vh=v(vdd)/2
-alter isrc dc=lo
-op
-if v(sign) > vh
+dc isrc 100n 1u 20n
+let sg=v(sign)
+let is=100n+20n*vector(length(sg))
+let len=length(sg)
+if sg[0] > vh
   let ok=0
 end
-alter isrc dc=hi
-op
-if v(sign) < vh
-  let ok=0
-end
-while n < 19
-  let mid=(lo+hi)/2
-  alter isrc dc=mid
-  op
-  if v(sign) > vh
-    let hi=mid
-  else
-    let lo=mid
+let j=1
+let jt=-1
+while j < len
+  if jt < 0
+    if sg[j] > vh
+      let jt=j
+    end
   end
-  let n=n+1
+  let j=j+1
 end
-let trip=(lo+hi)/2
+if jt < 0
+  let ok=0
+  let jt=1
+end
+let a1=is[jt-1]-2n
+let b1=is[jt]+2n
+dc isrc $&a1 $&b1 0.5n
+let sg=v(sign)
+let is=a1+0.5n*vector(length(sg))
+let xs=i(vxin)
+let len=length(sg)
+let j=1
+let jt=-1
+while j < len
+  if jt < 0
+    if sg[j] > vh
+      let jt=j
+    end
+  end
+  let j=j+1
+end
+if jt < 1
+  let ok=0
+  let jt=1
+end
+let tripx=xs[jt-1]+(xs[jt]-xs[jt-1])*(vh-sg[jt-1])/(sg[jt]-sg[jt-1])
+let trip=is[jt-1]+(is[jt]-is[jt-1])*(vh-sg[jt-1])/(sg[jt]-sg[jt-1])
+* the isrc values for trip - 10 nA and trip + 10 nA at XIN, on the fine sweep's slope of XIN
+* against isrc (rect's copy is linear over +/-15 nA; xin_lo_na and xin_hi_na print what was reached)
+let slope=(xs[len-1]-xs[0])/(is[len-1]-is[0])
+if slope > 0
+  let ilo=trip-10n/slope
+  let ihi=trip+10n/slope
+else
+  let ok=0
+end
+let amp=ihi-ilo
 alter isrc dc=trip
 op
-let tripx=i(vxin)
 let ecn=i(vec)
-* ---- the isrc values that put trip - 10 nA and trip + 10 nA into XIN (bisection on i(vxin)):
-* the stand-in's copy need not pass isrc 1:1 (its V_SD is small when cold), XIN is what counts ----
-let lo=0
-let hi=3e-6
-let n=0
-while n < 22
-  let mid=(lo+hi)/2
-  alter isrc dc=mid
-  op
-  if i(vxin) > tripx-10e-9
-    let hi=mid
-  else
-    let lo=mid
-  end
-  let n=n+1
+* ---- knee of Y: least-squares lines below and above the trip, where they meet ----
+let a1=0.55*trip
+let b1=0.85*trip
+let st=0.05*trip
+dc isrc $&a1 $&b1 $&st
+let xb=i(vxin)
+let yb=i(vy1)
+let kb=mean((xb-mean(xb))*(yb-mean(yb)))/mean((xb-mean(xb))*(xb-mean(xb)))
+let cb=mean(yb)-kb*mean(xb)
+let a2=1.15*trip
+let b2=1.45*trip
+dc isrc $&a2 $&b2 $&st
+let xa=i(vxin)
+let ya=i(vy1)
+let ka=mean((xa-mean(xa))*(ya-mean(ya)))/mean((xa-mean(xa))*(xa-mean(xa)))
+let ca=mean(ya)-ka*mean(xa)
+if kb > ka
+  let knee=(ca-cb)/(kb-ka)
+else
+  let ok=0
 end
-let ilo=(lo+hi)/2
-let lo=0
-let hi=3e-6
-let n=0
-while n < 22
-  let mid=(lo+hi)/2
-  alter isrc dc=mid
-  op
-  if i(vxin) > tripx+10e-9
-    let hi=mid
-  else
-    let lo=mid
-  end
-  let n=n+1
-end
-let ihi=(lo+hi)/2
-let amp=ihi-ilo
 * ---- transient: trip - 10 nA for 5 us, trip + 10 nA for 5 us, back ----
 alter isrc dc=ilo
 alter @istep[pulse] = [ 0 $&amp 5u 1n 1n 5u 20u ]
@@ -178,9 +208,11 @@ if ok > 0
   let trip_na=tripx*1e9
   let ec_na=ecn*1e9
   let trip_err_pct=(tripx/ecn-1)*100
+  let knee_na=knee*1e9
+  let trip_knee_db=20*log10(tripx/knee)
   let xin_lo_na=xlo*1e9
   let xin_hi_na=xhi*1e9
-  print trip_na ec_na trip_err_pct xin_lo_na xin_hi_na
+  print trip_na ec_na trip_err_pct knee_na trip_knee_db xin_lo_na xin_hi_na
   if tr > 0
     if tf > 0
       let t_rise_us=tr*1e6
@@ -197,7 +229,7 @@ if ok > 0
     echo "sign: SIGN did not rise within 5 us of the step up; no t_sign_us"
   end
 else
-  echo "sign: SIGN did not bracket the trip over 150 nA..3 uA (or rested high); no figures"
+  echo "sign: SIGN did not bracket the trip over 100 nA..1 uA, rested high, or Y had no knee; no figures"
 end
 .endc
 .end
