@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bpcell: breakpoint cell. Y = w*min(s*x, E_c), w = 7.91; SIGN high when the XIN current exceeds E_c} 0 -160 0 0 0.3 0.3 {}
+T {bpcell: breakpoint cell. Y = w*min(s*x, E_c), w = 7.91; SIGN high when the XIN current exceeds (1 - f) E_c, f about 1/200: VO under RG, the n follower replica at f E_c} 0 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=XIN}
@@ -51,42 +51,6 @@ C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 250 0 1 {name=l23 sig_type=std_logic lab=na}
 C {lab_pin.sym} 920 220 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {MAC: cascode, W 7.91x MEC for the same V_GS and so the same V_DS under MA} 960 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNI W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 190 0 1 {name=l25 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1580 220 0 0 {name=l26 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 1620 250 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 220 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {MNI: inverter n: narrow for little Miller overlap on XIN, L 2 keeps the crowbar under 1 uA} 1660 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=MPI W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 250 0 1 {name=l29 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 2280 220 0 0 {name=l30 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 2320 190 0 1 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 220 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {MPI: inverter p, LVT: trip near 0.8 V tt and 0.73 V ss cold, centred between the follower clamps} 2360 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 440 0 0 {name=MNF W=1 L=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 410 0 1 {name=l33 sig_type=std_logic lab=ND}
-C {lab_pin.sym} 180 440 0 0 {name=l34 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 220 470 0 1 {name=l35 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 220 440 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {MNF: n follower, LVT W 1 L 0.35: V_GS at E_c low enough that VO stays 0.2 V under VDD at ss -40 C; small C_gs from VO to XIN} 260 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=MPF W=4 L=0.35 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 470 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 440 0 0 {name=l38 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 920 410 0 1 {name=l39 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 920 440 0 1 {name=l40 sig_type=std_logic lab=XIN}
-T {MPF: p follower, own n-well on XIN; W 4 L 0.35 sinks 2.2 uA with VO 0.18 V above VSS at ss -40 C; its leakage at ff 85 C is kept off the trip by the raised MPB trip} 960 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MNB W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 410 0 1 {name=l41 sig_type=std_logic lab=SIGN}
-C {lab_pin.sym} 1580 440 0 0 {name=l42 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 1620 470 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 440 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {MNB: SIGN buffer n: long, its input rests at a clamp level, not a rail} 1660 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 440 0 0 {name=MPB W=3 L=4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2320 470 0 1 {name=l45 sig_type=std_logic lab=SIGN}
-C {lab_pin.sym} 2280 440 0 0 {name=l46 sig_type=std_logic lab=VO}
-C {lab_pin.sym} 2320 410 0 1 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 440 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {MPB: SIGN buffer p, W 3 L 4: trip well above XIN, inside the VO dead zone, away from the p follower leakage at ff 85 C} 2360 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 660 0 0 {name=MRD W=8 L=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 690 0 1 {name=l49 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 180 660 0 0 {name=l50 sig_type=std_logic lab=ND}
@@ -123,3 +87,197 @@ C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 910 0 1 {name=l71 sig_type=std_logic lab=A}
 C {lab_pin.sym} 920 880 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {MCG: nfet_01v8 common gate on VDD from the A diode (nb) into A: holds A at least V_GS below VDD, so MRW stays saturated when w*(E_c - rect-) is small; at x = 0 it cuts off and Y(0) is its leakage (was 64 nA at ff through the diode MD on A)} 960 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNI W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 190 0 1 {name=ln1 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1580 220 0 0 {name=ln2 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1620 250 0 1 {name=ln3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 220 0 1 {name=ln4 sig_type=std_logic lab=VSS}
+T {MNI: inverter n, W 0.42 L 1: small gate and overlap on XIN (the charge to cross the dead zone)} 1660 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=MPI W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 250 0 1 {name=ln5 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 2280 220 0 0 {name=ln6 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 2320 190 0 1 {name=ln7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 220 0 1 {name=ln8 sig_type=std_logic lab=VDD}
+T {MPI: inverter p, LVT: trip near 0.75 V ss cold, centred between the follower clamps} 2360 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 440 0 0 {name=MNF W=0.6 L=0.35 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 410 0 1 {name=ln9 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 180 440 0 0 {name=ln10 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 220 470 0 1 {name=ln11 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 220 440 0 1 {name=ln12 sig_type=std_logic lab=VSS}
+T {MNF: n follower, LVT W 0.6 L 0.35: VO 0.18 V under VDD at x = 0 (E_c), ss -40 C; little gate overlap from VO to XIN} 260 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=MPF W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 470 0 1 {name=ln13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 440 0 0 {name=ln14 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 920 410 0 1 {name=ln15 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 920 440 0 1 {name=ln16 sig_type=std_logic lab=XIN}
+T {MPF: p follower, own n-well on XIN; W 0.42: its gate-to-well capacitance is charge lost on every sign change (W 4 took 0.3 us more at slow); sinks 1.1 uA with VO 0.1 V at ss -40 C} 960 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MEF1 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 410 0 1 {name=ln17 sig_type=std_logic lab=pf1}
+C {lab_pin.sym} 1580 440 0 0 {name=ln18 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 1620 470 0 1 {name=ln19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 440 0 1 {name=ln20 sig_type=std_logic lab=VSS}
+T {MEF1: with MEF2: W 0.5 L 32 in series, E_c/8 by W/L and about E_c/10 as simulated (narrow W): I_r into the PR diode} 1660 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 440 0 0 {name=MEF2 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 410 0 1 {name=ln21 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2280 440 0 0 {name=ln22 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 2320 470 0 1 {name=ln23 sig_type=std_logic lab=pf1}
+C {lab_pin.sym} 2320 440 0 1 {name=ln24 sig_type=std_logic lab=VSS}
+T {MEF2: upper half of the I_r copy} 2360 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=MPR W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 910 0 1 {name=ln25 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 1580 880 0 0 {name=ln26 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 1620 850 0 1 {name=ln27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 880 0 1 {name=ln28 sig_type=std_logic lab=VDD}
+T {MPR: I_r diode} 1660 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 880 0 0 {name=MPG W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 910 0 1 {name=ln29 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 2280 880 0 0 {name=ln30 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2320 850 0 1 {name=ln31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 880 0 1 {name=ln32 sig_type=std_logic lab=VDD}
+T {MPG: I_r into the replica RG, 1:1 with MPR} 2360 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1100 0 0 {name=MRN W=12 L=0.35 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=ln33 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 180 1100 0 0 {name=ln34 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 220 1130 0 1 {name=ln35 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 220 1100 0 1 {name=ln36 sig_type=std_logic lab=VSS}
+T {MRN: replica of MNF, 20x its W at I_r (about E_c/10): RG = XIN + V_GS of MNF at about E_c/200, the trip; 16x read E_c/90 at sf (its drain 0.2 V under MNF's: DIBL)} 260 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=MEG1 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1070 0 1 {name=ln37 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 880 1100 0 0 {name=ln38 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 920 1130 0 1 {name=ln39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1100 0 1 {name=ln40 sig_type=std_logic lab=VSS}
+T {MEG1: with MEG2: as MEF1/MEF2, sinks I_r back out of XIN, so the replica leaves the knee where it was} 960 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1100 0 0 {name=MEG2 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1070 0 1 {name=ln41 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1580 1100 0 0 {name=ln42 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 1620 1130 0 1 {name=ln43 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 1620 1100 0 1 {name=ln44 sig_type=std_logic lab=VSS}
+T {MEG2: upper half} 1660 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1100 0 0 {name=MCT W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1070 0 1 {name=ln45 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 2280 1100 0 0 {name=ln46 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2320 1130 0 1 {name=ln47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1100 0 1 {name=ln48 sig_type=std_logic lab=VSS}
+T {MCT: comparator tail, 625 nA from VBN} 2360 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1320 0 0 {name=MC1 W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1290 0 1 {name=ln49 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 180 1320 0 0 {name=ln50 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 220 1350 0 1 {name=ln51 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 220 1320 0 1 {name=ln52 sig_type=std_logic lab=VSS}
+T {MC1: comparator input on RG} 260 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1320 0 0 {name=MC2 W=0.42 L=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1290 0 1 {name=ln53 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 880 1320 0 0 {name=ln54 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 920 1350 0 1 {name=ln55 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 920 1320 0 1 {name=ln56 sig_type=std_logic lab=VSS}
+T {MC2: comparator input on VO: small, VO carries little capacitance (0.5/0.5 was 30 ns slower)} 960 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1320 0 0 {name=ML1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1350 0 1 {name=ln57 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1580 1320 0 0 {name=ln58 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1620 1290 0 1 {name=ln59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1320 0 1 {name=ln60 sig_type=std_logic lab=VDD}
+T {ML1: load diode, LVT for headroom at 1.62 V (RG near 1.25 V)} 1660 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1320 0 0 {name=ML2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2320 1350 0 1 {name=ln61 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2280 1320 0 0 {name=ln62 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2320 1290 0 1 {name=ln63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1320 0 1 {name=ln64 sig_type=std_logic lab=VDD}
+T {ML2: load copy: c2 high when VO falls under RG} 2360 1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1540 0 0 {name=MP3 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 1570 0 1 {name=ln65 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 180 1540 0 0 {name=ln66 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 220 1510 0 1 {name=ln67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1540 0 1 {name=ln68 sig_type=std_logic lab=VDD}
+T {MP3: second stage, as ML1 against half the tail: trips at c2 = c1, so the first stage adds no offset of its own} 260 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1540 0 0 {name=MN3 W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1510 0 1 {name=ln69 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 880 1540 0 0 {name=ln70 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 1570 0 1 {name=ln71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1540 0 1 {name=ln72 sig_type=std_logic lab=VSS}
+T {MN3: second stage load, 312 nA from VBN (half the tail)} 960 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1540 0 0 {name=MSN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1510 0 1 {name=ln73 sig_type=std_logic lab=SIGN}
+C {lab_pin.sym} 1580 1540 0 0 {name=ln74 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 1620 1570 0 1 {name=ln75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1540 0 1 {name=ln76 sig_type=std_logic lab=VSS}
+T {MSN: SIGN output inverter} 1660 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1540 0 0 {name=MSP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1570 0 1 {name=ln77 sig_type=std_logic lab=SIGN}
+C {lab_pin.sym} 2280 1540 0 0 {name=ln78 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 2320 1510 0 1 {name=ln79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 1540 0 1 {name=ln80 sig_type=std_logic lab=VDD}
+T {MSP: SIGN output inverter} 2360 1520 0 0 0.2 0.2 {}
+C {capa.sym} -400 2300 0 0 {name=CW1 m=1 value=6.29f lvs_ignore=open}
+C {lab_pin.sym} -400 2270 0 0 {name=lw1 sig_type=std_logic lab=A}
+C {lab_pin.sym} -400 2330 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 2300 0 0 {name=CW2 m=1 value=8.35f lvs_ignore=open}
+C {lab_pin.sym} -200 2270 0 0 {name=lw3 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} -200 2330 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2300 0 0 {name=CW3 m=1 value=6.45f lvs_ignore=open}
+C {lab_pin.sym} 0 2270 0 0 {name=lw5 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 0 2330 0 0 {name=lw6 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 2300 0 0 {name=CW4 m=1 value=2.25f lvs_ignore=open}
+C {lab_pin.sym} 200 2270 0 0 {name=lw7 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 200 2330 0 0 {name=lw8 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 2300 0 0 {name=CW5 m=1 value=2.8f lvs_ignore=open}
+C {lab_pin.sym} 400 2270 0 0 {name=lw9 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 400 2330 0 0 {name=lw10 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2300 0 0 {name=CW6 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 600 2270 0 0 {name=lw11 sig_type=std_logic lab=SIGN}
+C {lab_pin.sym} 600 2330 0 0 {name=lw12 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 2300 0 0 {name=CW7 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 800 2270 0 0 {name=lw13 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 800 2330 0 0 {name=lw14 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 2300 0 0 {name=CW8 m=1 value=2.44f lvs_ignore=open}
+C {lab_pin.sym} 1000 2270 0 0 {name=lw15 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1000 2330 0 0 {name=lw16 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2300 0 0 {name=CW9 m=1 value=0.65f lvs_ignore=open}
+C {lab_pin.sym} 1200 2270 0 0 {name=lw17 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1200 2330 0 0 {name=lw18 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 2300 0 0 {name=CW10 m=1 value=2.78f lvs_ignore=open}
+C {lab_pin.sym} 1400 2270 0 0 {name=lw19 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1400 2330 0 0 {name=lw20 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 2300 0 0 {name=CW11 m=1 value=5.0f lvs_ignore=open}
+C {lab_pin.sym} 1600 2270 0 0 {name=lw21 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 1600 2330 0 0 {name=lw22 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 2300 0 0 {name=CW12 m=1 value=0.65f lvs_ignore=open}
+C {lab_pin.sym} 1800 2270 0 0 {name=lw23 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1800 2330 0 0 {name=lw24 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 2460 0 0 {name=CW13 m=1 value=2.3f lvs_ignore=open}
+C {lab_pin.sym} -400 2430 0 0 {name=lw25 sig_type=std_logic lab=c1}
+C {lab_pin.sym} -400 2490 0 0 {name=lw26 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 2460 0 0 {name=CW14 m=1 value=1.75f lvs_ignore=open}
+C {lab_pin.sym} -200 2430 0 0 {name=lw27 sig_type=std_logic lab=c2}
+C {lab_pin.sym} -200 2490 0 0 {name=lw28 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2460 0 0 {name=CW15 m=1 value=2.3f lvs_ignore=open}
+C {lab_pin.sym} 0 2430 0 0 {name=lw29 sig_type=std_logic lab=c3}
+C {lab_pin.sym} 0 2490 0 0 {name=lw30 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 2460 0 0 {name=CW16 m=1 value=1.75f lvs_ignore=open}
+C {lab_pin.sym} 200 2430 0 0 {name=lw31 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 200 2490 0 0 {name=lw32 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 2460 0 0 {name=CW17 m=1 value=5.74f lvs_ignore=open}
+C {lab_pin.sym} 400 2430 0 0 {name=lw33 sig_type=std_logic lab=na}
+C {lab_pin.sym} 400 2490 0 0 {name=lw34 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2460 0 0 {name=CW18 m=1 value=2.6f lvs_ignore=open}
+C {lab_pin.sym} 600 2430 0 0 {name=lw35 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 600 2490 0 0 {name=lw36 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 2460 0 0 {name=CW19 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 800 2430 0 0 {name=lw37 sig_type=std_logic lab=ne0}
+C {lab_pin.sym} 800 2490 0 0 {name=lw38 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 2460 0 0 {name=CW20 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1000 2430 0 0 {name=lw39 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 1000 2490 0 0 {name=lw40 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2460 0 0 {name=CW21 m=1 value=1.5f lvs_ignore=open}
+C {lab_pin.sym} 1200 2430 0 0 {name=lw41 sig_type=std_logic lab=ny}
+C {lab_pin.sym} 1200 2490 0 0 {name=lw42 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 2460 0 0 {name=CW22 m=1 value=1.12f lvs_ignore=open}
+C {lab_pin.sym} 1400 2430 0 0 {name=lw43 sig_type=std_logic lab=pf1}
+C {lab_pin.sym} 1400 2490 0 0 {name=lw44 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 2460 0 0 {name=CW23 m=1 value=1.12f lvs_ignore=open}
+C {lab_pin.sym} 1600 2430 0 0 {name=lw45 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 1600 2490 0 0 {name=lw46 sig_type=std_logic lab=VSS}
+T {CW1..CW23: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} -400 2720 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=5.687 perim=9.54 spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} -400 2750 0 0 {name=lw900 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -400 2690 0 0 {name=lw901 sig_type=std_logic lab=XIN}
+T {DWP: the p follower's n-well on XIN to the substrate, (W + 2 um)(L + 2 um); dropped by the lvs netlist} -340 2700 0 0 0.2 0.2 {}

@@ -134,3 +134,115 @@ C {lab_pin.sym} 1780 -200 0 0 {name=l77 lab=EAB,EBB}
 C {lab_pin.sym} 1820 -230 0 1 {name=l78 lab=IF}
 C {lab_pin.sym} 1820 -170 0 1 {name=l79 lab=IN,DUMP}
 C {lab_pin.sym} 1820 -200 0 1 {name=l80 lab=VDD}
+C {capa.sym} -400 420 0 0 {name=CW1 m=1 value=2.25f lvs_ignore=open}
+C {lab_pin.sym} -400 390 0 0 {name=lw1 sig_type=std_logic lab=ANY}
+C {lab_pin.sym} -400 450 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 420 0 0 {name=CW2 m=1 value=5.6f lvs_ignore=open}
+C {lab_pin.sym} -200 390 0 0 {name=lw3 sig_type=std_logic lab=ANYB}
+C {lab_pin.sym} -200 450 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 420 0 0 {name=CW3 m=1 value=6.65f lvs_ignore=open}
+C {lab_pin.sym} 0 390 0 0 {name=lw5 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} 0 450 0 0 {name=lw6 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 420 0 0 {name=CW4 m=1 value=3.35f lvs_ignore=open}
+C {lab_pin.sym} 200 390 0 0 {name=lw7 sig_type=std_logic lab=EA}
+C {lab_pin.sym} 200 450 0 0 {name=lw8 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 420 0 0 {name=CW5 m=1 value=2.8f lvs_ignore=open}
+C {lab_pin.sym} 400 390 0 0 {name=lw9 sig_type=std_logic lab=EAB}
+C {lab_pin.sym} 400 450 0 0 {name=lw10 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 420 0 0 {name=CW6 m=1 value=2.25f lvs_ignore=open}
+C {lab_pin.sym} 600 390 0 0 {name=lw11 sig_type=std_logic lab=EAD}
+C {lab_pin.sym} 600 450 0 0 {name=lw12 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 420 0 0 {name=CW7 m=1 value=3.35f lvs_ignore=open}
+C {lab_pin.sym} 800 390 0 0 {name=lw13 sig_type=std_logic lab=EB}
+C {lab_pin.sym} 800 450 0 0 {name=lw14 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 420 0 0 {name=CW8 m=1 value=2.8f lvs_ignore=open}
+C {lab_pin.sym} 1000 390 0 0 {name=lw15 sig_type=std_logic lab=EBB}
+C {lab_pin.sym} 1000 450 0 0 {name=lw16 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 420 0 0 {name=CW9 m=1 value=2.25f lvs_ignore=open}
+C {lab_pin.sym} 1200 390 0 0 {name=lw17 sig_type=std_logic lab=EBD}
+C {lab_pin.sym} 1200 450 0 0 {name=lw18 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 420 0 0 {name=CW10 m=1 value=2.25f lvs_ignore=open}
+C {lab_pin.sym} 1400 390 0 0 {name=lw19 sig_type=std_logic lab=IF}
+C {lab_pin.sym} 1400 450 0 0 {name=lw20 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 420 0 0 {name=CW11 m=1 value=6.65f lvs_ignore=open}
+C {lab_pin.sym} 1600 390 0 0 {name=lw21 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1600 450 0 0 {name=lw22 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 420 0 0 {name=CW12 m=1 value=2.22f lvs_ignore=open}
+C {lab_pin.sym} 1800 390 0 0 {name=lw23 sig_type=std_logic lab=R1}
+C {lab_pin.sym} 1800 450 0 0 {name=lw24 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 580 0 0 {name=CW13 m=1 value=2.22f lvs_ignore=open}
+C {lab_pin.sym} -400 550 0 0 {name=lw25 sig_type=std_logic lab=R2}
+C {lab_pin.sym} -400 610 0 0 {name=lw26 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 580 0 0 {name=CW14 m=1 value=2.22f lvs_ignore=open}
+C {lab_pin.sym} -200 550 0 0 {name=lw27 sig_type=std_logic lab=R3}
+C {lab_pin.sym} -200 610 0 0 {name=lw28 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 580 0 0 {name=CW15 m=1 value=2.22f lvs_ignore=open}
+C {lab_pin.sym} 0 550 0 0 {name=lw29 sig_type=std_logic lab=R4}
+C {lab_pin.sym} 0 610 0 0 {name=lw30 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 580 0 0 {name=CW16 m=1 value=2.22f lvs_ignore=open}
+C {lab_pin.sym} 200 550 0 0 {name=lw31 sig_type=std_logic lab=R5}
+C {lab_pin.sym} 200 610 0 0 {name=lw32 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 580 0 0 {name=CW17 m=1 value=3.4f lvs_ignore=open}
+C {lab_pin.sym} 400 550 0 0 {name=lw33 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 400 610 0 0 {name=lw34 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 580 0 0 {name=CW18 m=1 value=3.4f lvs_ignore=open}
+C {lab_pin.sym} 600 550 0 0 {name=lw35 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 600 610 0 0 {name=lw36 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 580 0 0 {name=CW19 m=1 value=3.4f lvs_ignore=open}
+C {lab_pin.sym} 800 550 0 0 {name=lw37 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 800 610 0 0 {name=lw38 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 580 0 0 {name=CW20 m=1 value=3.4f lvs_ignore=open}
+C {lab_pin.sym} 1000 550 0 0 {name=lw39 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 1000 610 0 0 {name=lw40 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 580 0 0 {name=CW21 m=1 value=3.4f lvs_ignore=open}
+C {lab_pin.sym} 1200 550 0 0 {name=lw41 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 1200 610 0 0 {name=lw42 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 580 0 0 {name=CW22 m=1 value=3.34f lvs_ignore=open}
+C {lab_pin.sym} 1400 550 0 0 {name=lw43 sig_type=std_logic lab=SB1}
+C {lab_pin.sym} 1400 610 0 0 {name=lw44 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 580 0 0 {name=CW23 m=1 value=3.34f lvs_ignore=open}
+C {lab_pin.sym} 1600 550 0 0 {name=lw45 sig_type=std_logic lab=SB2}
+C {lab_pin.sym} 1600 610 0 0 {name=lw46 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 580 0 0 {name=CW24 m=1 value=3.34f lvs_ignore=open}
+C {lab_pin.sym} 1800 550 0 0 {name=lw47 sig_type=std_logic lab=SB3}
+C {lab_pin.sym} 1800 610 0 0 {name=lw48 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 740 0 0 {name=CW25 m=1 value=3.34f lvs_ignore=open}
+C {lab_pin.sym} -400 710 0 0 {name=lw49 sig_type=std_logic lab=SB4}
+C {lab_pin.sym} -400 770 0 0 {name=lw50 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 740 0 0 {name=CW26 m=1 value=3.34f lvs_ignore=open}
+C {lab_pin.sym} -200 710 0 0 {name=lw51 sig_type=std_logic lab=SB5}
+C {lab_pin.sym} -200 770 0 0 {name=lw52 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 740 0 0 {name=CW27 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 0 710 0 0 {name=lw53 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 0 770 0 0 {name=lw54 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 740 0 0 {name=CW28 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 200 710 0 0 {name=lw55 sig_type=std_logic lab=SEL2}
+C {lab_pin.sym} 200 770 0 0 {name=lw56 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 740 0 0 {name=CW29 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 400 710 0 0 {name=lw57 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 400 770 0 0 {name=lw58 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 740 0 0 {name=CW30 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 600 710 0 0 {name=lw59 sig_type=std_logic lab=SEL4}
+C {lab_pin.sym} 600 770 0 0 {name=lw60 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 740 0 0 {name=CW31 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 800 710 0 0 {name=lw61 sig_type=std_logic lab=SEL5}
+C {lab_pin.sym} 800 770 0 0 {name=lw62 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 740 0 0 {name=CW32 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1000 710 0 0 {name=lw63 sig_type=std_logic lab=Y1}
+C {lab_pin.sym} 1000 770 0 0 {name=lw64 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 740 0 0 {name=CW33 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1200 710 0 0 {name=lw65 sig_type=std_logic lab=Y2}
+C {lab_pin.sym} 1200 770 0 0 {name=lw66 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 740 0 0 {name=CW34 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1400 710 0 0 {name=lw67 sig_type=std_logic lab=Y3}
+C {lab_pin.sym} 1400 770 0 0 {name=lw68 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 740 0 0 {name=CW35 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1600 710 0 0 {name=lw69 sig_type=std_logic lab=Y4}
+C {lab_pin.sym} 1600 770 0 0 {name=lw70 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 740 0 0 {name=CW36 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 1800 710 0 0 {name=lw71 sig_type=std_logic lab=YA}
+C {lab_pin.sym} 1800 770 0 0 {name=lw72 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 900 0 0 {name=CW37 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} -400 870 0 0 {name=lw73 sig_type=std_logic lab=YB}
+C {lab_pin.sym} -400 930 0 0 {name=lw74 sig_type=std_logic lab=VSS}
+T {CW1..CW37: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 320 0 0 0.2 0.2 {}

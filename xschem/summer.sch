@@ -88,3 +88,37 @@ C {lab_pin.sym} 1180 200 0 0 {name=l33 lab=VBN}
 C {lab_pin.sym} 1220 170 0 1 {name=l34 lab=VPC}
 C {lab_pin.sym} 1220 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l36 lab=VSS}
+C {capa.sym} -400 530 0 0 {name=CW1 m=1 value=9.0f lvs_ignore=open}
+C {lab_pin.sym} -400 500 0 0 {name=lw1 sig_type=std_logic lab=N0}
+C {lab_pin.sym} -400 560 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 530 0 0 {name=CW2 m=1 value=9.0f lvs_ignore=open}
+C {lab_pin.sym} -200 500 0 0 {name=lw3 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -200 560 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 530 0 0 {name=CW3 m=1 value=26.6f lvs_ignore=open}
+C {lab_pin.sym} 0 500 0 0 {name=lw5 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 0 560 0 0 {name=lw6 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 530 0 0 {name=CW4 m=1 value=28.25f lvs_ignore=open}
+C {lab_pin.sym} 200 500 0 0 {name=lw7 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 200 560 0 0 {name=lw8 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 530 0 0 {name=CW5 m=1 value=31.55f lvs_ignore=open}
+C {lab_pin.sym} 400 500 0 0 {name=lw9 sig_type=std_logic lab=NG}
+C {lab_pin.sym} 400 560 0 0 {name=lw10 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 530 0 0 {name=CW6 m=1 value=9.55f lvs_ignore=open}
+C {lab_pin.sym} 600 500 0 0 {name=lw11 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 600 560 0 0 {name=lw12 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 530 0 0 {name=CW7 m=1 value=13.4f lvs_ignore=open}
+C {lab_pin.sym} 800 500 0 0 {name=lw13 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 800 560 0 0 {name=lw14 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 530 0 0 {name=CW8 m=1 value=0.75f lvs_ignore=open}
+C {lab_pin.sym} 1000 500 0 0 {name=lw15 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1000 560 0 0 {name=lw16 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 530 0 0 {name=CW9 m=1 value=0.75f lvs_ignore=open}
+C {lab_pin.sym} 1200 500 0 0 {name=lw17 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1200 560 0 0 {name=lw18 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 530 0 0 {name=CW10 m=1 value=10.65f lvs_ignore=open}
+C {lab_pin.sym} 1400 500 0 0 {name=lw19 sig_type=std_logic lab=VNC}
+C {lab_pin.sym} 1400 560 0 0 {name=lw20 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 530 0 0 {name=CW11 m=1 value=20.0f lvs_ignore=open}
+C {lab_pin.sym} 1600 500 0 0 {name=lw21 sig_type=std_logic lab=VPC}
+C {lab_pin.sym} 1600 560 0 0 {name=lw22 sig_type=std_logic lab=VSS}
+T {CW1..CW11: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 430 0 0 0.2 0.2 {}

@@ -307,3 +307,124 @@ C {lab_pin.sym} 2280 2420 0 0 {name=l190 sig_type=std_logic lab=TB0}
 C {lab_pin.sym} 2320 2390 0 1 {name=l191 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 2420 0 1 {name=l192 sig_type=std_logic lab=VDD}
 T {MJP0: second inverter} 2360 2400 0 0 0.2 0.2 {}
+C {capa.sym} -400 2750 0 0 {name=CW1 m=1 value=2.77f lvs_ignore=open}
+C {lab_pin.sym} -400 2720 0 0 {name=lw1 sig_type=std_logic lab=DUMP}
+C {lab_pin.sym} -400 2780 0 0 {name=lw2 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 2750 0 0 {name=CW2 m=1 value=3.64f lvs_ignore=open}
+C {lab_pin.sym} -200 2720 0 0 {name=lw3 sig_type=std_logic lab=EOUT}
+C {lab_pin.sym} -200 2780 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2750 0 0 {name=CW3 m=1 value=1.75f lvs_ignore=open}
+C {lab_pin.sym} 0 2720 0 0 {name=lw5 sig_type=std_logic lab=IE}
+C {lab_pin.sym} 0 2780 0 0 {name=lw6 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 2750 0 0 {name=CW4 m=1 value=29.02f lvs_ignore=open}
+C {lab_pin.sym} 200 2720 0 0 {name=lw7 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 200 2780 0 0 {name=lw8 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 2750 0 0 {name=CW5 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 400 2720 0 0 {name=lw9 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 400 2780 0 0 {name=lw10 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2750 0 0 {name=CW6 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 600 2720 0 0 {name=lw11 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 600 2780 0 0 {name=lw12 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 2750 0 0 {name=CW7 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 800 2720 0 0 {name=lw13 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 800 2780 0 0 {name=lw14 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 2750 0 0 {name=CW8 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 1000 2720 0 0 {name=lw15 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 1000 2780 0 0 {name=lw16 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2750 0 0 {name=CW9 m=1 value=1.14f lvs_ignore=open}
+C {lab_pin.sym} 1200 2720 0 0 {name=lw17 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 1200 2780 0 0 {name=lw18 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 2750 0 0 {name=CW10 m=1 value=2.79f lvs_ignore=open}
+C {lab_pin.sym} 1400 2720 0 0 {name=lw19 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 1400 2780 0 0 {name=lw20 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 2750 0 0 {name=CW11 m=1 value=2.79f lvs_ignore=open}
+C {lab_pin.sym} 1600 2720 0 0 {name=lw21 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 1600 2780 0 0 {name=lw22 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 2750 0 0 {name=CW12 m=1 value=2.79f lvs_ignore=open}
+C {lab_pin.sym} 1800 2720 0 0 {name=lw23 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 1800 2780 0 0 {name=lw24 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 2910 0 0 {name=CW13 m=1 value=2.79f lvs_ignore=open}
+C {lab_pin.sym} -400 2880 0 0 {name=lw25 sig_type=std_logic lab=TB3}
+C {lab_pin.sym} -400 2940 0 0 {name=lw26 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 2910 0 0 {name=CW14 m=1 value=2.79f lvs_ignore=open}
+C {lab_pin.sym} -200 2880 0 0 {name=lw27 sig_type=std_logic lab=TB4}
+C {lab_pin.sym} -200 2940 0 0 {name=lw28 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 2910 0 0 {name=CW15 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} 0 2880 0 0 {name=lw29 sig_type=std_logic lab=TD0}
+C {lab_pin.sym} 0 2940 0 0 {name=lw30 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 2910 0 0 {name=CW16 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} 200 2880 0 0 {name=lw31 sig_type=std_logic lab=TD1}
+C {lab_pin.sym} 200 2940 0 0 {name=lw32 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 2910 0 0 {name=CW17 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} 400 2880 0 0 {name=lw33 sig_type=std_logic lab=TD2}
+C {lab_pin.sym} 400 2940 0 0 {name=lw34 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 2910 0 0 {name=CW18 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} 600 2880 0 0 {name=lw35 sig_type=std_logic lab=TD3}
+C {lab_pin.sym} 600 2940 0 0 {name=lw36 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 2910 0 0 {name=CW19 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} 800 2880 0 0 {name=lw37 sig_type=std_logic lab=TD4}
+C {lab_pin.sym} 800 2940 0 0 {name=lw38 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 2910 0 0 {name=CW20 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1000 2880 0 0 {name=lw39 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1000 2940 0 0 {name=lw40 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 2910 0 0 {name=CW21 m=1 value=4.27f lvs_ignore=open}
+C {lab_pin.sym} 1200 2880 0 0 {name=lw41 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1200 2940 0 0 {name=lw42 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 2910 0 0 {name=CW22 m=1 value=1.67f lvs_ignore=open}
+C {lab_pin.sym} 1400 2880 0 0 {name=lw43 sig_type=std_logic lab=c0}
+C {lab_pin.sym} 1400 2940 0 0 {name=lw44 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 2910 0 0 {name=CW23 m=1 value=1.67f lvs_ignore=open}
+C {lab_pin.sym} 1600 2880 0 0 {name=lw45 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 1600 2940 0 0 {name=lw46 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 2910 0 0 {name=CW24 m=1 value=1.67f lvs_ignore=open}
+C {lab_pin.sym} 1800 2880 0 0 {name=lw47 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 1800 2940 0 0 {name=lw48 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 3070 0 0 {name=CW25 m=1 value=1.69f lvs_ignore=open}
+C {lab_pin.sym} -400 3040 0 0 {name=lw49 sig_type=std_logic lab=c3}
+C {lab_pin.sym} -400 3100 0 0 {name=lw50 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 3070 0 0 {name=CW26 m=1 value=1.73f lvs_ignore=open}
+C {lab_pin.sym} -200 3040 0 0 {name=lw51 sig_type=std_logic lab=c4}
+C {lab_pin.sym} -200 3100 0 0 {name=lw52 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 3070 0 0 {name=CW27 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 0 3040 0 0 {name=lw53 sig_type=std_logic lab=m01}
+C {lab_pin.sym} 0 3100 0 0 {name=lw54 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 3070 0 0 {name=CW28 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 200 3040 0 0 {name=lw55 sig_type=std_logic lab=m02}
+C {lab_pin.sym} 200 3100 0 0 {name=lw56 sig_type=std_logic lab=VSS}
+C {capa.sym} 400 3070 0 0 {name=CW29 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 400 3040 0 0 {name=lw57 sig_type=std_logic lab=m03}
+C {lab_pin.sym} 400 3100 0 0 {name=lw58 sig_type=std_logic lab=VSS}
+C {capa.sym} 600 3070 0 0 {name=CW30 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 600 3040 0 0 {name=lw59 sig_type=std_logic lab=m04}
+C {lab_pin.sym} 600 3100 0 0 {name=lw60 sig_type=std_logic lab=VSS}
+C {capa.sym} 800 3070 0 0 {name=CW31 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 800 3040 0 0 {name=lw61 sig_type=std_logic lab=m1}
+C {lab_pin.sym} 800 3100 0 0 {name=lw62 sig_type=std_logic lab=VSS}
+C {capa.sym} 1000 3070 0 0 {name=CW32 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1000 3040 0 0 {name=lw63 sig_type=std_logic lab=ni0}
+C {lab_pin.sym} 1000 3100 0 0 {name=lw64 sig_type=std_logic lab=VSS}
+C {capa.sym} 1200 3070 0 0 {name=CW33 m=1 value=1.2f lvs_ignore=open}
+C {lab_pin.sym} 1200 3040 0 0 {name=lw65 sig_type=std_logic lab=ni1}
+C {lab_pin.sym} 1200 3100 0 0 {name=lw66 sig_type=std_logic lab=VSS}
+C {capa.sym} 1400 3070 0 0 {name=CW34 m=1 value=9.69f lvs_ignore=open}
+C {lab_pin.sym} 1400 3040 0 0 {name=lw67 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 1400 3100 0 0 {name=lw68 sig_type=std_logic lab=VSS}
+C {capa.sym} 1600 3070 0 0 {name=CW35 m=1 value=11.97f lvs_ignore=open}
+C {lab_pin.sym} 1600 3040 0 0 {name=lw69 sig_type=std_logic lab=pr0}
+C {lab_pin.sym} 1600 3100 0 0 {name=lw70 sig_type=std_logic lab=VSS}
+C {capa.sym} 1800 3070 0 0 {name=CW36 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} 1800 3040 0 0 {name=lw71 sig_type=std_logic lab=u0}
+C {lab_pin.sym} 1800 3100 0 0 {name=lw72 sig_type=std_logic lab=VSS}
+C {capa.sym} -400 3230 0 0 {name=CW37 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} -400 3200 0 0 {name=lw73 sig_type=std_logic lab=u1}
+C {lab_pin.sym} -400 3260 0 0 {name=lw74 sig_type=std_logic lab=VSS}
+C {capa.sym} -200 3230 0 0 {name=CW38 m=1 value=1.15f lvs_ignore=open}
+C {lab_pin.sym} -200 3200 0 0 {name=lw75 sig_type=std_logic lab=u2}
+C {lab_pin.sym} -200 3260 0 0 {name=lw76 sig_type=std_logic lab=VSS}
+C {capa.sym} 0 3230 0 0 {name=CW39 m=1 value=1.7f lvs_ignore=open}
+C {lab_pin.sym} 0 3200 0 0 {name=lw77 sig_type=std_logic lab=u3}
+C {lab_pin.sym} 0 3260 0 0 {name=lw78 sig_type=std_logic lab=VSS}
+C {capa.sym} 200 3230 0 0 {name=CW40 m=1 value=2.83f lvs_ignore=open}
+C {lab_pin.sym} 200 3200 0 0 {name=lw79 sig_type=std_logic lab=u4}
+C {lab_pin.sym} 200 3260 0 0 {name=lw80 sig_type=std_logic lab=VSS}
+T {CW1..CW40: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 2650 0 0 0.2 0.2 {}

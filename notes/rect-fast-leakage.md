@@ -50,3 +50,6 @@ pfet_01v8 common gate needs its gate about 0.7 to 1 V under G1, so at tt the cop
 100 uA; fast XC1 0.67 at 100 nA). Next: an LVT common gate (its gate then sits near or above VDD at fast
 and low current, so it needs a gate range to VDD) or a level shift between the amplifier and the
 common-gate bias; then the copy W trims, the loop bench and the 250 kHz sine at all three corners.
+Second revision (doc/design.md R-a as built: common gate per copy on VCG from the diode DC; DC fed from a
+0.1 copy XR, see rect-split-follower.md and rect-cg-density.md): headroom bench, XC1 at 100 nA ff 1.04, fs
+0.98 (was 2.2x); idle output 0.33 uA ff, 0.37 uA fs (was 2.2 and 4.7 uA; row 0.25 uA not met there).

@@ -15,3 +15,8 @@ Removing the 1.4 pF MOS capacitors at VO made it worse (16 %): the loop rings at
 Left: XC1 reads 0.969 of 2/pi*I_pk at 300 nA (1 % static plus 2.2 % dynamic). A sharper fix needs a
 smaller VO-to-IN capacitance with the same follower drive (body to the rails costs 0.1 V at slow) or a
 smaller dead-zone step (class-AB level shift between the follower gates).
+Second revision (class AB: both followers at I_q with no input, each gate with its own gain stage and a zero):
+the gates move about 2 n U_T ln(I_peak/I_q) at a crossing instead of the comparator's dead zone. Scratch
+check (build/h-rect/tr3.sp: XC1 at 250 kHz against 25 kHz, 300 nA peak): 1.00 tt, 0.97 ss, 0.99 ff, 1.03 sf,
+0.74 fs (XLIN 1.00 fs) with I_q = I_G/7; with I_G/20 (half the idle output) 0.90 tt. fs loses where the copies'
+common gates (VCG, set by a diode at 0.1 of D) cannot follow a 250 kHz |x| at 100 to 300 nA.
