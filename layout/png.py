@@ -1,0 +1,13 @@
+# klayout -b -r layout/png.py -rd gds=build/layout/CELL.gds -rd png=doc/layout_CELL.png
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(png, 800, 800)
