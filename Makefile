@@ -7,11 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := bias rect trimdac bpcell summer calsteer   # the leaf cells (xschem/CELL.sch)
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) $(LEAVES:%=build/xschem/lvs/%.spice)
 CONFIG   := signoff/scrpwl.toml
+CORE     := signoff/scrpwl_core.toml
 # the bench post scripts and the model run on the project's own Python, build/venv (numpy from PyPI);
 # signoff/scrpwl.toml names its interpreter
 VENV     := $(CURDIR)/build/venv
 
-.PHONY: setup netlist sim test unit crossings logic flow clean
+.PHONY: setup netlist sim test unit crossings layout layout-png logic flow clean
 
 # Set-up on a fresh machine: Debian's venv module and patch (the fault check applies a patch), and a
 # virtual environment with numpy. The EDA tools (signoff, ngspice, xschem, Icarus, OpenROAD) and the
@@ -40,20 +41,39 @@ build/xschem/lvs/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem/lvs -N $*.spice $< >build/xschem/lvs/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "lvs netlist of $* has no .subckt"; cat build/xschem/lvs/$*.log; exit 1; }
 
-sim: setup netlist build/cal_ctrl
+sim: setup netlist layout build/cal_ctrl
 	signoff sim $(CONFIG) chip --corner tt --samples 0
 
 # the measurement code's own tests (tests/cases); a case listed in tests/misses may fail
 unit: setup
 	$(VENV)/bin/python3 tests/run.py
 
-test: setup netlist build/cal_ctrl unit
+# both configurations run to their verdicts; the target fails if either fails
+test: setup netlist layout build/cal_ctrl unit
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
-	signoff run $(CONFIG)
+	@rc=0; signoff run $(CONFIG) || rc=1; signoff run $(CORE) || rc=1; exit $$rc
 
 # the short benches at sf 1.98 V and fs 1.62 V (outside CI): writes doc/crossings.md
-crossings: setup netlist build/cal_ctrl
+crossings: setup netlist layout build/cal_ctrl
 	$(VENV)/bin/python3 benches/crossings.py
+
+# ---- Layout of the core (bpcell, trimdac) ----
+# Each cell is drawn by its own Magic Tcl script (layout/CELL.tcl), run in batch with the kit's magicrc
+# from build/layout, which writes CELL.mag and CELL.gds there; a script that stops early leaves no GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := bpcell trimdac
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout; rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< >$*.log 2>&1 </dev/null \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+# the pictures in doc/ (KLayout in batch, the kit's layer colours)
+layout-png: layout
+	for c in $(DRAWN); do klayout -b -r layout/png.py -rd gds=build/layout/$$c.gds -rd png=doc/layout_$$c.png || exit 1; done
 
 # ---- Calibration logic (cal_ctrl) ----
 CAL_RTL := rtl/cal_ctrl.sv

@@ -8,7 +8,8 @@ T {rect: full-wave rectifier of the IF current at IN (second revision). Two gain
 p and n followers' gates; a replica pair (RN, RP) on AB holds both followers at I_q with no input (class AB). |x| flows in
 the self-cascoded LVT diode D (the n follower directly, the p half through the flip N1:N2). Every copy (XC1..XC5, XLIN) has a
 common-gate device on VCG (pfet_01v8 units; XLIN an LVT one), which the diode DC sets from G1 at the copies' current density, so
-each copy's drain sits at D's (G1) while D is in triode (ff and fs below about 1 uA). Estimated wiring (CW_*) and wells (C*W) carry lvs_ignore=open.
+each copy's drain sits at D's (G1) while D is in triode (ff and fs below about 1 uA). A start-up (MSS, MSN, MSU) pulls VCG down
+while XR carries nothing. Estimated wiring (CW_*) and wells (C*W) carry lvs_ignore=open.
 Wells are capacitors: in ngspice 45 the kit's parasitic junctions (pw2dn, ps2dn) conduct like about 10 uS near zero bias
 (1 nA at 76 uV) and stall the DC solution at these nA nodes.} -40 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -40 -100 0 0 {name=p1 lab=VDD}
@@ -78,18 +79,18 @@ C {lab_pin.sym} 820 230 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l35 lab=Q}
 C {lab_pin.sym} 820 200 0 0 {name=l36 lab=VSS}
 T {Q diode: RP's current} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MG W=2.94 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MG W=0.42 L=1 nf=1 mult=28 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l37 lab=GN}
 C {lab_pin.sym} 820 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l39 lab=Q}
 C {lab_pin.sym} 820 400 0 0 {name=l40 lab=VSS}
-T {7x MQD: pulls GN down by 7 I_RP against I_G, so RN and RP settle near I_G/7 and the followers at the same V_AB (20x: idle output halved, but the zero crossings of a 300 nA sine lost 10 % at tt)} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MGP W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {28 units of MQD (unit devices: one 2.94 um device gave 16x to 44x over corners): pulls GN down by 28 I_RP against I_G plus gain stage B's output, so RN and RP settle near I_G/28. B adds about 130 nA at ff/fs, which at I_G 50 nA and 7x set I_q to 25 nA there (8 nA tt)} 860 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MGP W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 820 630 0 0 {name=l42 lab=GN}
 C {lab_pin.sym} 780 600 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 820 600 0 0 {name=l44 lab=VDD}
-T {I_G from VBP, 0.42/8: about 16 nA, so I_q is about 2 to 15 nA over corners (idle output is about 2 I_q times the copy sum)} 860 580 0 0 0.2 0.2 {}
+T {I_G from VBP, 0.42/2: about 210 nA, large against gain stage B's output, so I_q is 7 to 14 nA over corners (idle output is about 2 I_q times the copy sum)} 860 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 800 0 0 {name=MDB W=220 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 820 830 0 0 {name=l46 lab=DA}
@@ -363,7 +364,7 @@ T {3 pF MIM} 5060 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 400 0 0 {name=CV W=7.5 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 5000 370 0 0 {name=l223 lab=VCG}
 C {lab_pin.sym} 5000 430 0 0 {name=l224 lab=VSS}
-T {VCG start-up, 0.3 pF MIM: holds VCG low while VDD comes up (1 pF also works but slows VCG after a large step). Without it VCG rose with VDD, every common gate (and XR) stayed off and nothing pulled VCG down: the chip came up with no output at ff} 5060 380 0 0 0.2 0.2 {}
+T {VCG start-up, 0.3 pF MIM: holds VCG low while VDD comes up (1 pF also works but slows VCG after a large step). Without it VCG rose with VDD, every common gate (and XR) stayed off and nothing pulled VCG down: the chip came up with no output at ff. At ss/sf it is not enough (the common gates couple VCG to VDD); MSU does the rest} 5060 380 0 0 0.2 0.2 {}
 C {capa.sym} 5000 600 0 0 {name=CNFW m=1 value=55.7f lvs_ignore=open}
 C {lab_pin.sym} 5000 570 0 0 {name=l225 lab=IN}
 C {lab_pin.sym} 5000 630 0 0 {name=l226 lab=VDD}
@@ -524,12 +525,12 @@ C {lab_pin.sym} 9200 1030 0 0 {name=l326 lab=VSS}
 C {capa.sym} 9200 1200 0 0 {name=CW_XLIN m=1 value=1.55f lvs_ignore=open}
 C {lab_pin.sym} 9200 1170 0 0 {name=l327 lab=XLIN}
 C {lab_pin.sym} 9200 1230 0 0 {name=l328 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9900 200 0 0 {name=MSS W=7 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9900 200 0 0 {name=MSS W=7 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 9920 170 0 0 {name=l329 lab=VDD}
 C {lab_pin.sym} 9920 230 0 0 {name=l330 lab=SU}
 C {lab_pin.sym} 9880 200 0 0 {name=l331 lab=G1}
 C {lab_pin.sym} 9920 200 0 0 {name=l332 lab=VDD}
-T {start-up sense: about 1/30 of D, no common gate, so it carries current in the dead state too} 9960 180 0 0 0.2 0.2 {}
+T {start-up sense: 1/180 of D with no common gate, so it conducts in the dead state too. Without drain match it reads up to 13x at fs idle (at 7/1 it read D/2.4 there and held MSU on)} 9960 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 9900 400 0 0 {name=MSN W=32 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 9920 370 0 0 {name=l333 lab=SU}
 C {lab_pin.sym} 9920 430 0 0 {name=l334 lab=VSS}

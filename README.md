@@ -6,8 +6,9 @@ current (0.25 uA/dB, 1.15 uA at 100 nA to 16.2 uA at 100 uA) into a 0.6 to 1.2 V
 rectifies the input with a current switch comparator with nonlinear complementary feedback and shapes
 it through a piecewise-linear law with five breakpoints (316 nA, 1, 3.16, 10, 31.6 uA), each a
 breakpoint cell with its own 5-bit trim DAC. At power-up a SystemVerilog successive-approximation
-search trims the five breakpoints. It runs from 1.62 to 1.98 V, -40 to 85 C. The specification is
-shared/specification.md of the project; its locked limits are signoff/scrpwl.limits.toml.
+search trims the five breakpoints. It runs from 1.62 to 1.98 V, -40 to 85 C. The specification's locked limits are
+signoff/scrpwl.limits.toml (whole circuit) and signoff/scrpwl_core.limits.toml (the drawn core); the
+design is described in doc/design.md.
 
 ```
  IF ──► calsteer ──IN──► rect ──s1..s5*|x|──► bpcell x5 ──Y = w*min(s*|x|, E_c)──┐
@@ -45,12 +46,15 @@ The verdict of that run was SIGNOFF FAIL, before its two missed rows were entere
 `.ci/run` on a clean clone of commit e50550b (the same design, with the pending list) gave the same
 figures and SIGNOFF OPEN in 11 minutes on 8 cores. Only **SIGNOFF PASS** is signed off.
 
-## Two commands
+## Commands
 
-    make sim     # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
-    make test    # the tests: the sign-off run that CI makes (signoff run signoff/scrpwl.toml), pending list first
+    make sim        # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
+    make test       # the tests: the measurement code's cases (make unit), then the sign-off runs that CI makes
+                    # (signoff run signoff/scrpwl.toml and signoff/scrpwl_core.toml), pending list first
+    make layout     # the drawn core, bpcell and trimdac, from layout/*.tcl into build/layout (Magic)
+    make crossings  # the short benches at sf 1.98 V -40 C and fs 1.62 V 85 C (outside CI): doc/crossings.md
 
-Both do their own set-up on a fresh machine (`make setup`: Debian's python3-venv and patch if missing,
+All do their own set-up on a fresh machine (`make setup`: Debian's python3-venv and patch if missing,
 a virtual environment in build/venv with numpy from PyPI, the xschem netlists, the co-simulation image
 of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 
@@ -68,13 +72,14 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 |---|---|
 | xschem/ | the leaf cells, one block a schematic: bias, calsteer, rect, trimdac, bpcell, summer |
 | spice/scrpwl.spice | the top level, by hand |
-| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, headroom, loop; the model's decks |
+| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, bias, headroom, loop, start-up; the model's decks; crossings.py |
 | rtl/ | cal_ctrl.sv (the SAR), its d_cosim wrapper and its self-checking bench |
-| layout/cal_ctrl/ | the OpenROAD flow configuration of cal_ctrl |
+| layout/ | bpcell.tcl and trimdac.tcl (Magic), cal_ctrl/ (the OpenROAD flow configuration of cal_ctrl) |
 | model/ | the Python model (law from block figures, trim steps, output noise) and its command bench |
-| signoff/ | sign-off configuration, the locked limits, the pending list, the fault patch |
-| notes/ | design failures met (cause and fix), the review table (notes/design-review.md) |
-| doc/ | datasheet and its plots |
+| signoff/ | the two sign-off configurations, the locked limits, the pending list, the fault patches |
+| tests/ | tests of the measurement code: cases/ written here, run.py, misses (cases allowed to fail) |
+| notes/ | design failures met, one a note with its cause and fix |
+| doc/ | design description, design review table (design_review.rst), datasheet, crossings, plots |
 
 ## Open
 
