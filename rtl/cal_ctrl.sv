@@ -8,7 +8,7 @@
 // unknown sign it is cleared. The reset value 16 = 5'b10000 is the first trial of every cell.
 // Then cells 2 to 5 the same way, then sel 0 and done 1, and every register holds its value.
 // One cell takes 16 + 5*8 = 56 clocks; the whole search 1 + 5*56 = 281 clocks (281 us at 1 MHz).
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module cal_ctrl (
   input  logic        clk,    // 1 MHz from the bench

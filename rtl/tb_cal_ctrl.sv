@@ -16,7 +16,7 @@
 // the final codes; every output held for 40 clocks after done while the signs keep toggling.
 // Prints "failures = N" (failed checks) and "reset_x = N" (output bits unknown after reset, over
 // all 31 output bits of every reset).
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module tb_cal_ctrl;
 
