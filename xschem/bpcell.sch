@@ -87,30 +87,30 @@ C {lab_pin.sym} 880 880 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 910 0 1 {name=l71 sig_type=std_logic lab=A}
 C {lab_pin.sym} 920 880 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {MCG: nfet_01v8 common gate on VDD from the A diode (nb) into A: holds A at least V_GS below VDD, so MRW stays saturated when w*(E_c - rect-) is small; at x = 0 it cuts off and Y(0) is its leakage (was 64 nA at ff through the diode MD on A)} 960 860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNI W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNI W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 190 0 1 {name=ln1 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 1580 220 0 0 {name=ln2 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 1620 250 0 1 {name=ln3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 220 0 1 {name=ln4 sig_type=std_logic lab=VSS}
-T {MNI: inverter n, W 0.42 L 1: small gate and overlap on XIN (the charge to cross the dead zone)} 1660 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=MPI W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MNI: inverter n, W 0.42 L 0.5: small gate on XIN (charge to cross the dead zone, and the follower pole); its current is MPS's} 1660 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 220 0 0 {name=MPI W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 250 0 1 {name=ln5 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 2280 220 0 0 {name=ln6 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 2320 190 0 1 {name=ln7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 190 0 1 {name=ln7 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 2320 220 0 1 {name=ln8 sig_type=std_logic lab=VDD}
-T {MPI: inverter p, LVT: trip near 0.75 V ss cold, centred between the follower clamps} 2360 200 0 0 0.2 0.2 {}
+T {MPI: inverter p, LVT, source on vi (MPS): the inverter's standing current is MPS's, not its own trip current (0.8 to 3 uA, gm 20 to 40 uS, put the loop's crossover past the follower pole)} 2360 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 440 0 0 {name=MNF W=0.6 L=0.35 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=ln9 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 180 440 0 0 {name=ln10 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 220 470 0 1 {name=ln11 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 220 440 0 1 {name=ln12 sig_type=std_logic lab=VSS}
 T {MNF: n follower, LVT W 0.6 L 0.35: VO 0.18 V under VDD at x = 0 (E_c), ss -40 C; little gate overlap from VO to XIN} 260 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=MPF W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 440 0 0 {name=MPF W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 470 0 1 {name=ln13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 440 0 0 {name=ln14 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 920 410 0 1 {name=ln15 sig_type=std_logic lab=XIN}
-C {lab_pin.sym} 920 440 0 1 {name=ln16 sig_type=std_logic lab=XIN}
-T {MPF: p follower, own n-well on XIN; W 0.42: its gate-to-well capacitance is charge lost on every sign change (W 4 took 0.3 us more at slow); sinks 1.1 uA with VO 0.1 V at ss -40 C} 960 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 440 0 1 {name=ln16 sig_type=std_logic lab=VO}
+T {MPF: p follower, own n-well on VO (gate and body tied): off, its gate sees no well charge; the well is off XIN and loads VO; forward body bias and the source-well diode sink 2.2 uA at sf -40 C (body on XIN: VO at VSS, no loop gain); W 2 for the pole at 100 nA} 960 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MEF1 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 1 {name=ln17 sig_type=std_logic lab=pf1}
 C {lab_pin.sym} 1580 440 0 0 {name=ln18 sig_type=std_logic lab=EIN}
@@ -234,10 +234,10 @@ C {lab_pin.sym} 1000 2330 0 0 {name=lw16 sig_type=std_logic lab=VSS}
 C {capa.sym} 1200 2300 0 0 {name=CW9 m=1 value=0.65f lvs_ignore=open}
 C {lab_pin.sym} 1200 2270 0 0 {name=lw17 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1200 2330 0 0 {name=lw18 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 2300 0 0 {name=CW10 m=1 value=2.78f lvs_ignore=open}
+C {capa.sym} 1400 2300 0 0 {name=CW10 m=1 value=3.95f lvs_ignore=open}
 C {lab_pin.sym} 1400 2270 0 0 {name=lw19 sig_type=std_logic lab=VO}
 C {lab_pin.sym} 1400 2330 0 0 {name=lw20 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 2300 0 0 {name=CW11 m=1 value=5.0f lvs_ignore=open}
+C {capa.sym} 1600 2300 0 0 {name=CW11 m=1 value=4.45f lvs_ignore=open}
 C {lab_pin.sym} 1600 2270 0 0 {name=lw21 sig_type=std_logic lab=XIN}
 C {lab_pin.sym} 1600 2330 0 0 {name=lw22 sig_type=std_logic lab=VSS}
 C {capa.sym} 1800 2300 0 0 {name=CW12 m=1 value=0.65f lvs_ignore=open}
@@ -277,7 +277,31 @@ C {capa.sym} 1600 2460 0 0 {name=CW23 m=1 value=1.12f lvs_ignore=open}
 C {lab_pin.sym} 1600 2430 0 0 {name=lw45 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 1600 2490 0 0 {name=lw46 sig_type=std_logic lab=VSS}
 T {CW1..CW23: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} -400 2720 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=5.687 perim=9.54 spiceprefix=X lvs_ignore=open}
+C {sky130_fd_pr/diode.sym} -400 2720 0 0 {name=DWP model=model__parasitic__diode_ps2dn area=9.4 perim=12.7 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} -400 2750 0 0 {name=lw900 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -400 2690 0 0 {name=lw901 sig_type=std_logic lab=XIN}
-T {DWP: the p follower's n-well on XIN to the substrate, (W + 2 um)(L + 2 um); dropped by the lvs netlist} -340 2700 0 0 0.2 0.2 {}
+C {lab_pin.sym} -400 2690 0 0 {name=lw901 sig_type=std_logic lab=VO}
+T {DWP: the p follower's n-well on VO to the substrate, (W + 2 um)(L + 2 um); dropped by the lvs netlist} -340 2700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1760 0 0 {name=MPS W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1790 0 1 {name=ln81 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 180 1760 0 0 {name=ln82 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 220 1730 0 1 {name=ln83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1760 0 1 {name=ln84 sig_type=std_logic lab=VDD}
+T {MPS: the inverter's supply, 94 to 132 nA from VBP (W 0.42 L 4; ff 85 C to ss -40 C)} 260 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1760 0 0 {name=MCD W=3 L=4 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1730 0 1 {name=ln85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 1760 0 0 {name=ln86 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 920 1790 0 1 {name=ln87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1760 0 1 {name=ln88 sig_type=std_logic lab=VSS}
+T {MCD: reservoir on vi, about 100 fF (MOS, inverted: vi 1.0 to 1.45 V): the inverter still slews VO through the dead zone at uA} 960 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1760 0 0 {name=MCO W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1730 0 1 {name=ln89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1760 0 0 {name=ln90 sig_type=std_logic lab=VO}
+C {lab_pin.sym} 1620 1790 0 1 {name=ln91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 1760 0 1 {name=ln92 sig_type=std_logic lab=VDD}
+T {MCO: VO's compensation, about 15 fF (MOS to VDD, inverted for VO under 1 V, where the p follower is on): VO the loop's dominant pole; off near the n follower's end, which keeps the dead zone short} 1660 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2460 0 0 {name=CW24 m=1 value=1.8f lvs_ignore=open}
+C {lab_pin.sym} 1800 2430 0 0 {name=lw47 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 1800 2490 0 0 {name=lw48 sig_type=std_logic lab=VSS}
+C {capa.sym} 2000 2460 0 0 {name=CW25 m=1 value=0.57f lvs_ignore=open}
+C {lab_pin.sym} 2000 2430 0 0 {name=lw49 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2000 2490 0 0 {name=lw50 sig_type=std_logic lab=VSS}
