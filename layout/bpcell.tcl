@@ -33,19 +33,19 @@ set mrw {pfet_01v8_lvt 7.91 8 VDD ND A}
 set rows [list [list p [list $pd {pfet_01v8_lvt 8 8 VDD nb nb} {pfet_01v8_lvt 8 8 VDD nb ny} $pd {pfet_01v8_lvt 2 0.5 ny VBPC Y}]]]
 lappend rows [list p [list $pd $mrw $mrw $mrw $mrw {pfet_01v8_lvt 8 8 VDD ND ND} $mrw $mrw $mrw $mrw $pd]]
 # short devices next to the sense node: the replica's flip MPR/MPG, the comparator's loads and second
-# stage, SIGN's p half, and the inverter's p half last
+# stage, SIGN's p half, the inverter's supply MPS, VO's capacitor MCO, and the inverter's p half last
 lappend rows [list p {{pfet_01v8 1 4 VDD PR PR} {pfet_01v8 1 4 VDD PR RG} {pfet_01v8_lvt 2 1 VDD c1 c1}
     {pfet_01v8_lvt 2 1 VDD c1 c2} {pfet_01v8_lvt 2 1 VDD c2 c3} {pfet_01v8 0.84 0.15 VDD c3 SIGN}
-    {pfet_01v8_lvt 0.42 1 VDD XIN VO}}]
-# cascodes, the comparator (tail, pair, second stage's source, SIGN's n half), then the sense node's
-# devices: the trip copy's cascode, the inverter's n half, the replica follower and the n follower; wide
-# devices in parallel parts
-lappend rows [list n [concat [lrepeat 4 {nfet_01v8 3.955 1 na VBNC A}] {{nfet_01v8 2 1 ne0 VBNC EIN}
+    {pfet_01v8 0.42 4 VDD VBP vi} {pfet_01v8 2 1 VDD VO VDD} {pfet_01v8_lvt 0.42 0.5 vi XIN VO}}]
+# the reservoir MCD, cascodes, the comparator (tail, pair, second stage's source, SIGN's n half), then the
+# sense node's devices: the trip copy's cascode, the inverter's n half, the replica follower and the n
+# follower; wide devices in parallel parts
+lappend rows [list n [concat {{nfet_01v8 3 4 VSS vi VSS}} [lrepeat 4 {nfet_01v8 3.955 1 na VBNC A}] {{nfet_01v8 2 1 ne0 VBNC EIN}
     {nfet_01v8 1 1 A VDD nb} {nfet_01v8 2 1 VSS VBN ct} {nfet_01v8 0.42 0.25 ct RG c1} {nfet_01v8 0.42 0.25 ct VO c2}
     {nfet_01v8 1 1 VSS VBN c3} {nfet_01v8 0.42 0.15 VSS c3 SIGN} {nfet_01v8 2 1 nx VBNC XIN}
-    {nfet_01v8 0.42 1 VSS XIN VO}} [lrepeat 3 {nfet_01v8_lvt 4 0.35 XIN RG RG}] {{nfet_01v8_lvt 0.6 0.35 XIN VO ND}}]]
-# p follower in its own n-well on XIN, under the n follower
-lappend rows [list x {{pfet_01v8_lvt 0.42 0.35 XIN VO VSS}}]
+    {nfet_01v8 0.42 0.5 VSS XIN VO}} [lrepeat 3 {nfet_01v8_lvt 4 0.35 XIN RG RG}] {{nfet_01v8_lvt 0.6 0.35 XIN VO ND}}]]
+# p follower in its own n-well on VO (its gate), under the n follower
+lappend rows [list x {{pfet_01v8_lvt 2 0.35 XIN VO VSS}}]
 # E_c mirror, all L 16 on EIN: ME0 (diode) and MX (trip copy) each as two W 1 halves crossed at the centre,
 # the eight w units MA round them, the replica's stacks at the ends (MEF to PR, MEG to XIN: their upper
 # halves in the top row, near the sense node), short dummies
@@ -58,7 +58,7 @@ lappend rows [list n [list $nd $ma $me $mx $ma $nd]]
 lappend rows [list n [list $nd $ma $mx $me $ma $nd]]
 lappend rows [list n [list $nd {nfet_01v8 0.5 16 VSS EIN pf1} $ma $ma {nfet_01v8 0.5 16 VSS EIN pg1} $nd]]
 # wells: {ring diffusion, its contact, body net, nwell or not}
-array set well {p {nsubdiff nsc VDD 1} n {psubdiff psc VSS 0} x {nsubdiff nsc XIN 1}}
+array set well {p {nsubdiff nsc VDD 1} n {psubdiff psc VSS 0} x {nsubdiff nsc VO 1}}
 set ports {VDD VSS XIN EIN Y SIGN VBN VBNC VBP VBPC}
 
 # kit devices (nf 1, gate contact on top), one cell per size; diffusion centre and gate contact gap
