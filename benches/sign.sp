@@ -2,8 +2,11 @@ sign: SIGN of breakpoint cell 1 against +/-10 nA at its trip, and its trip again
 * The real neighbours: bias from a bench IREF, calsteer with SEL1 set (reference R1 into IN, as in
 * calibration), rect fed from that current, five trimdacs at code 16 and five cells on rect's copies,
 * the summer on SUM into the load. Cell 1 is judged; ammeters on its XIN, EIN and Y.
-* The trip is found by two DC sweeps of the R1 current (20 nA steps over 100 nA..1 uA, then 0.5 nA steps
-* over the bracket, SIGN interpolated at VDD/2); the knee of
+* The trip is found by two DC sweeps of the R1 current: 3 nA steps over -3 % to +3.5 % of the R1
+* current that puts E_c into XIN (from the first operating point; 20 nA steps over 100 nA..1 uA if that
+* does not bracket SIGN's rise), then 0.5 nA steps over the bracket, SIGN interpolated at VDD/2. Each DC
+* point costs a gmin stepping with rect in the circuit (notes/cell-sign-bench-gmin.md): short sweeps.
+* The knee of
 * Y by two DC sweeps, lines fitted below (0.55..0.85 of the trip's R1 current) and above (1.15..1.45),
 * where they meet. Then a transient holds XIN at trip - 10 nA for 5 us, steps to trip + 10 nA, holds
 * 5 us and steps back.
@@ -81,16 +84,20 @@ let cb=0
 let ka=0
 let ca=0
 let knee=0
+let ip=0
+let c0=0
+let cs=0
 * ---- trip point: a coarse DC sweep of isrc brackets SIGN's rise, a fine one over the bracket ----
 op
 let vh=v(vdd)/2
-dc isrc 100n 1u 20n
+* the R1 current that puts E_c into XIN, on rect's copy ratio at 300 nA
+let ip=300n*i(vec)/i(vxin)
+let c0=3n*floor(0.97*ip/3n)
+let b1=c0+21n
+let cs=3n
+dc isrc $&c0 $&b1 3n
 let sg=v(sign)
-let is=100n+20n*vector(length(sg))
 let len=length(sg)
-if sg[0] > vh
-  let ok=0
-end
 let j=1
 let jt=-1
 while j < len
@@ -101,12 +108,35 @@ while j < len
   end
   let j=j+1
 end
+if sg[0] > vh
+  let jt=-1
+end
+if jt < 0
+  let c0=100n
+  let cs=20n
+  dc isrc 100n 1u 20n
+  let sg=v(sign)
+  let len=length(sg)
+  if sg[0] > vh
+    let ok=0
+  end
+  let j=1
+  while j < len
+    if jt < 0
+      if sg[j] > vh
+        let jt=j
+      end
+    end
+    let j=j+1
+  end
+end
+let is=c0+cs*vector(length(sg))
 if jt < 0
   let ok=0
   let jt=1
 end
-let a1=is[jt-1]-2n
-let b1=is[jt]+2n
+let a1=is[jt-1]-0.5n
+let b1=is[jt]+0.5n
 dc isrc $&a1 $&b1 0.5n
 let sg=v(sign)
 let is=a1+0.5n*vector(length(sg))
