@@ -24,3 +24,6 @@ ss -40 C, 0.118 us before):
 - the p half fed from VBP with the p follower's body on XIN: 100 nA cases 44 to 48 deg, but 2.5 uA at
   sf -2.9 dB (XIN 0.56 to 0.66 V there);
 - the p follower's drain into a 1:4 n mirror sinking from XIN: 7.9 deg (the mirror's pole, more on XIN).
+Sign bench, schematic (signoff sim, no estimates on the cell): trip against the knee -0.040 / -0.047 dB
+at slow -40 / 85 C (was -0.045 / -0.048), -0.094 dB at ff 1.98 V -40 C (was -0.091 in the same deck:
+little margin left on sign_trip_knee there), -0.079 dB at ff 1.62 V 85 C.
