@@ -1,10 +1,10 @@
-# chip bench: breakpoints 2 to 5 read 0.24 to 0.57 dB low after trim at slow
+# chip bench: breakpoints after trim read off their DC knees (slow, fast)
 
-Seen (chip bench at slow, codes 14 12 10 7 6): bp_post -0.06, -0.34, -0.24, -0.44, -0.57 dB, cell 5
-over the 0.5 dB row. Scratch decks of the whole chip (build/h/dc/, run.sp's corner and cells.spice,
-codes forced, SEL 0 unless stated) give, in dB against the nominal breakpoint:
+Seen (chip bench, slow, codes 14 12 10 7 6): bp_post -0.06, -0.34, -0.24, -0.44, -0.57 dB, over the
+0.5 dB row at cell 5. Scratch decks of the whole chip (build/h/dc/: run.sp's corner and cells.spice,
+codes forced, SEL 0 unless stated) give, in dB against the nominal breakpoint, at slow:
 
-| cell | SIGN trip, R_k through calsteer | law knee, DC, + | law knee, DC, - | bench, + | bench, - | 3 us staircase, + | 10 us staircase, + | 3 us, 40 nA in MRD, + |
+| cell | SIGN trip, R_k via calsteer | DC knee + | DC knee - | bench + | bench - | 3 us stair + | 10 us stair + | 3 us, I_s in MRD + |
 |---|---|---|---|---|---|---|---|---|
 | 1 | -0.01 | +0.06 | +0.06 | -0.06 | -0.02 | -0.05 | -0.05 | +0.01 |
 | 2 | -0.06 | +0.01 | -0.07 | -0.30 | -0.34 | -0.31 | -0.16 | -0.03 |
@@ -12,24 +12,37 @@ codes forced, SEL 0 unless stated) give, in dB against the nominal breakpoint:
 | 4 | -0.01 | -0.04 | -0.21 | -0.28 | -0.44 | -0.28 | -0.18 | -0.02 |
 | 5 | -0.08 | -0.08 | -0.31 | -0.39 | -0.57 | -0.41 | -0.23 | -0.11 |
 
-So the trim is right (SIGN trips within one LSB, 0.11 dB, under R_k), and knee() is right on DC levels:
-the DC law sampled at the bench's 31 points reads the same knees as the dense sweep (within 0.003 dB).
-The bench's held levels are not DC levels. A plain transient of the same staircase (no calibration)
-gives the bench's knees within 0.02 dB. Its levels sit under the DC ones just above each knee: the
-cell that has just saturated reads 82, 53, 38, 30 nA under its DC Y at the four points after its knee
-(3 us each), and still 6.5 nA under 60 us on.
+The trim is right: SIGN trips land within one LSB (0.11 dB) under R_k. knee() is right: the DC law
+sampled at the bench's 31 points reads the dense sweep's knees within 0.003 dB. The held levels are
+not DC levels: a plain transient of the same staircase (no calibration) reads the bench's knees
+within 0.02 dB, and above each knee it sits under DC. The cell that has just saturated reads 82, 53, 38
+and 30 nA under its DC Y at the four points after its knee (3 us each), and 6.5 nA under 60 us later.
 
-Cause: when a cell saturates its n follower stops drawing rect-, and the gate node nd of MRD and the
-eight MRW (570 um2 of L 8 gate) is then discharged only by MRD's own subthreshold current. V_SG(nd)
-falls about 0.1 V a decade of time (about 1.2 pF at n U_T 43 mV) and rect- decays as 1/t, so Y = w(E_c - rect-) creeps up for
-tens of us. The windows above a knee read low and the knee reads low. Longer dwells help slowly
-(10 us above 1 uA: worst -0.23 dB, +0.29 ms of bench).
+Cause: when a cell saturates, its n follower stops drawing rect-. The gate node nd of MRD and the eight
+MRW (570 um2 of L 8 gate) is then discharged only by MRD's own subthreshold current. V_SG(nd) falls
+about 0.1 V a decade of time (about 1.2 pF at n U_T 43 mV), so rect- decays as 1/t and
+Y = w(E_c - rect-) creeps up for tens of us. The windows above a knee read low, so the knee reads low.
+Longer dwells help slowly: at 10 us above 1 uA the worst is -0.23 dB, for 0.29 ms more bench.
 
-Fix, proposed for bpcell (not built): a standing sink I_s of about E_c/8 on nd (MEF1/MEF2's kind, W 0.5
-L 32 pair) and MA's copy raised by w I_s, so that Y is unchanged and nd settles with about 1.3 us
-instead of 1/t. With ideal 40 nA and 316 nA sources the 3 us staircase reads within 0.04 dB of its DC
-knees (last column), which move under 0.02 dB.
+Fix, proposed for bpcell (not built): a standing sink I_s of about E_c/8 on nd (a pair like MEF1/MEF2,
+W 0.5 L 32), with MA's copy raised by w I_s. Y is then unchanged, and nd settles in about 1.3 us
+instead of 1/t. With ideal 40 nA and 316 nA sources, the 3 us staircase reads within 0.04 dB of its
+own DC knees (last column), which move under 0.02 dB. The - sign with I_s reads +0.03, -0.08, -0.06,
+-0.18, -0.31. The chip bench's run.sp on a scratch copy of cells.spice with the ideal sources (slow,
+same codes) reads bp_post 0.29 dB (+0.05, -0.09, +0.08, -0.20, -0.29), law_err 1.03 dB (was 0.86; the
+DC law is 1.18) and Iq 52.2 uA (the ideal sinks add 1.8 uA).
 
-Left: the - sign's DC knees sit 0.08 to 0.23 dB under the + sign's for cells 2 to 5 (rect's copies
-1.0 to 3.4 % higher for - x at slow); calibration trims the + sign only. That leaves -0.31 dB at cell
-5 after the fix.
+Left at slow: the - sign's DC knees sit 0.08 to 0.23 dB under the + sign's for cells 2 to 5, because
+rect's copies are 1.0 to 3.4 % higher for -x and calibration trims only the + sign. That leaves
+-0.31 dB at cell 5 after the fix.
+
+Fast (chip bench, codes 18 18 18 16 15): bp_post +1.11 dB (cell 1, - sign), and -0.47 dB (cell 2, +).
+The DC knees at these codes are +0.05, +0.04, +0.09, -0.02, +0.07 (+) and +0.24, +0.22, +0.22,
++0.07, +0.13 (-). A plain transient reads +1.02/+0.97 and -0.47/-0.28 for cells 1 and 2 (+/-). The
+same tail acts at cell 2 (Y2 228 nA short at its knee point, - sign). Cell 1 is a different case:
+rect's copies are still settling below 1 uA. In the code 16 deck XC1 reaches 118 of 130 nA after the
+8 us at 126 nA (a 26 % step), and 149 to 193 of 205 nA at 200 nA. So the points under knee 1 read low, and the knee reads high.
+Ideal I_s alone leaves cell 1 at +1.04 dB (-). Ideal I_s with 16 us dwells below 1 uA reads
++0.26, +0.14, +0.15, +0.03, +0.09 (-) and -0.09, -0.06, +0.09, -0.01, +0.04 (+). The 16 us dwells alone
+give +0.22 at cell 1 (24 us: +0.23). That settling belongs to rect, or to the bench's dwell if rect's
+settling is accepted.
