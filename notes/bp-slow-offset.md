@@ -41,8 +41,8 @@ The DC knees at these codes are +0.05, +0.04, +0.09, -0.02, +0.07 (+) and +0.24,
 +0.07, +0.13 (-). A plain transient reads +1.02/+0.97 and -0.47/-0.28 for cells 1 and 2 (+/-). The
 same tail acts at cell 2 (Y2 228 nA short at its knee point, - sign). Cell 1 is a different case:
 rect's copies are still settling below 1 uA. In the code 16 deck XC1 reaches 118 of 130 nA after the
-8 us at 126 nA (a 26 % step), and 149 to 193 of 205 nA at 200 nA. So the points under knee 1 read low, and the knee reads high.
-Ideal I_s alone leaves cell 1 at +1.04 dB (-). Ideal I_s with 16 us dwells below 1 uA reads
-+0.26, +0.14, +0.15, +0.03, +0.09 (-) and -0.09, -0.06, +0.09, -0.01, +0.04 (+). The 16 us dwells alone
-give +0.22 at cell 1 (24 us: +0.23). That settling belongs to rect, or to the bench's dwell if rect's
+8 us at 126 nA (a 26 % step), and 149 to 193 of 205 nA at 200 nA. So the points under knee 1 read
+low, and the knee reads high. Ideal I_s alone leaves cell 1 at +1.04 dB (-). Ideal I_s with 16 us
+dwells below 1 uA reads +0.26, +0.14, +0.15, +0.03, +0.09 (-) and -0.09, -0.06, +0.09, -0.01, +0.04
+(+). The 16 us dwells alone give +0.22 at cell 1 (24 us: +0.23). That settling belongs to rect, or to the bench's dwell if rect's
 settling is accepted.
