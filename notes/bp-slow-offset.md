@@ -45,5 +45,5 @@ rect's copies are still settling below 1 uA. In the code 16 deck XC1 reaches 118
 low, and the knee reads high. Ideal I_s alone leaves cell 1 at +1.04 dB (-). Ideal I_s with 16 us
 dwells below 1 uA reads +0.26, +0.14, +0.15, +0.03, +0.09 (-) and -0.09, -0.06, +0.09, -0.01, +0.04
 (+). The chip bench's run.sp with the ideal I_s (fast) reads bp_post 1.17 dB: cell 1 +1.17 (-),
-cells 2 to 5 within 0.18 dB. The 16 us dwells alone give +0.22 at cell 1 (24 us: +0.23). That settling belongs to rect, or to
-the bench's dwell if rect's settling is accepted.
+cells 2 to 5 within 0.18 dB. The 16 us dwells alone give +0.22 at cell 1 (24 us: +0.23). That
+settling belongs to rect, or to the bench's dwell if rect's settling is accepted.
