@@ -217,12 +217,6 @@ C {lab_pin.sym} 2220 1630 0 0 {name=l126 lab=MK5U}
 C {lab_pin.sym} 2180 1600 0 0 {name=l127 lab=G1}
 C {lab_pin.sym} 2220 1600 0 0 {name=l128 lab=VDD}
 T {XC5 top 9.32/1: W/L 4x the stack as for D (8/0.5, 8x, put the stack 50 mV off D at 100 uA ff)} 2260 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 200 0 0 {name=MK5C W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2920 170 0 0 {name=l129 lab=MK5U}
-C {lab_pin.sym} 2920 230 0 0 {name=l130 lab=MK5K}
-C {lab_pin.sym} 2880 200 0 0 {name=l131 lab=VCG}
-C {lab_pin.sym} 2920 200 0 0 {name=l132 lab=VDD}
-T {XC5 common gate 32/1, over-wide for headroom at 1 uA ss} 2960 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 400 0 0 {name=MK5L W=1 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2920 370 0 0 {name=l133 lab=MK5K}
 C {lab_pin.sym} 2920 430 0 0 {name=l134 lab=XC5}
@@ -456,10 +450,10 @@ C {lab_pin.sym} 7100 1230 0 0 {name=l280 lab=VSS}
 C {capa.sym} 7100 1400 0 0 {name=CW_MK5B2 m=1 value=1.57f lvs_ignore=open}
 C {lab_pin.sym} 7100 1370 0 0 {name=l281 lab=MK5B2}
 C {lab_pin.sym} 7100 1430 0 0 {name=l282 lab=VSS}
-C {capa.sym} 7100 1600 0 0 {name=CW_MK5K m=1 value=2.70f lvs_ignore=open}
+C {capa.sym} 7100 1600 0 0 {name=CW_MK5K m=1 value=1.50f lvs_ignore=open}
 C {lab_pin.sym} 7100 1570 0 0 {name=l283 lab=MK5K}
 C {lab_pin.sym} 7100 1630 0 0 {name=l284 lab=VSS}
-C {capa.sym} 7800 200 0 0 {name=CW_MK5U m=1 value=2.70f lvs_ignore=open}
+C {capa.sym} 7800 200 0 0 {name=CW_MK5U m=1 value=1.57f lvs_ignore=open}
 C {lab_pin.sym} 7800 170 0 0 {name=l285 lab=MK5U}
 C {lab_pin.sym} 7800 230 0 0 {name=l286 lab=VSS}
 C {capa.sym} 7800 400 0 0 {name=CW_MLA m=1 value=1.83f lvs_ignore=open}
@@ -504,7 +498,7 @@ C {lab_pin.sym} 8500 1230 0 0 {name=l312 lab=VSS}
 C {capa.sym} 8500 1400 0 0 {name=CW_VBPC m=1 value=2.80f lvs_ignore=open}
 C {lab_pin.sym} 8500 1370 0 0 {name=l313 lab=VBPC}
 C {lab_pin.sym} 8500 1430 0 0 {name=l314 lab=VSS}
-C {capa.sym} 8500 1600 0 0 {name=CW_VCG m=1 value=9.85f lvs_ignore=open}
+C {capa.sym} 8500 1600 0 0 {name=CW_VCG m=1 value=14.00f lvs_ignore=open}
 C {lab_pin.sym} 8500 1570 0 0 {name=l315 lab=VCG}
 C {lab_pin.sym} 8500 1630 0 0 {name=l316 lab=VSS}
 C {capa.sym} 9200 200 0 0 {name=CW_XC1 m=1 value=0.60f lvs_ignore=open}
@@ -546,3 +540,90 @@ T {start-up pull-down on VCG: on only while XR is dead; off it leaks a few pA at
 C {capa.sym} 9200 1400 0 0 {name=CW_SU m=1 value=3.25f lvs_ignore=open}
 C {lab_pin.sym} 9200 1370 0 0 {name=l341 lab=SU}
 C {lab_pin.sym} 9200 1430 0 0 {name=l342 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 200 0 0 {name=MK5C1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 170 0 0 {name=l5c1a lab=MK5U}
+C {lab_pin.sym} 10620 230 0 0 {name=l5c1b lab=MK5G1}
+C {lab_pin.sym} 10580 200 0 0 {name=l5c1c lab=VCG}
+C {lab_pin.sym} 10620 200 0 0 {name=l5c1d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 400 0 0 {name=MK5C2 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 370 0 0 {name=l5c2a lab=MK5G1}
+C {lab_pin.sym} 10620 430 0 0 {name=l5c2b lab=MK5G2}
+C {lab_pin.sym} 10580 400 0 0 {name=l5c2c lab=VCG}
+C {lab_pin.sym} 10620 400 0 0 {name=l5c2d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 600 0 0 {name=MK5C3 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 570 0 0 {name=l5c3a lab=MK5G2}
+C {lab_pin.sym} 10620 630 0 0 {name=l5c3b lab=MK5G3}
+C {lab_pin.sym} 10580 600 0 0 {name=l5c3c lab=VCG}
+C {lab_pin.sym} 10620 600 0 0 {name=l5c3d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 800 0 0 {name=MK5C4 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 770 0 0 {name=l5c4a lab=MK5G3}
+C {lab_pin.sym} 10620 830 0 0 {name=l5c4b lab=MK5G4}
+C {lab_pin.sym} 10580 800 0 0 {name=l5c4c lab=VCG}
+C {lab_pin.sym} 10620 800 0 0 {name=l5c4d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 1000 0 0 {name=MK5C5 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 970 0 0 {name=l5c5a lab=MK5G4}
+C {lab_pin.sym} 10620 1030 0 0 {name=l5c5b lab=MK5G5}
+C {lab_pin.sym} 10580 1000 0 0 {name=l5c5c lab=VCG}
+C {lab_pin.sym} 10620 1000 0 0 {name=l5c5d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 1200 0 0 {name=MK5C6 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 1170 0 0 {name=l5c6a lab=MK5G5}
+C {lab_pin.sym} 10620 1230 0 0 {name=l5c6b lab=MK5G6}
+C {lab_pin.sym} 10580 1200 0 0 {name=l5c6c lab=VCG}
+C {lab_pin.sym} 10620 1200 0 0 {name=l5c6d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 1400 0 0 {name=MK5C7 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 1370 0 0 {name=l5c7a lab=MK5G6}
+C {lab_pin.sym} 10620 1430 0 0 {name=l5c7b lab=MK5G7}
+C {lab_pin.sym} 10580 1400 0 0 {name=l5c7c lab=VCG}
+C {lab_pin.sym} 10620 1400 0 0 {name=l5c7d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 1600 0 0 {name=MK5C8 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 1570 0 0 {name=l5c8a lab=MK5G7}
+C {lab_pin.sym} 10620 1630 0 0 {name=l5c8b lab=MK5G8}
+C {lab_pin.sym} 10580 1600 0 0 {name=l5c8c lab=VCG}
+C {lab_pin.sym} 10620 1600 0 0 {name=l5c8d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 1800 0 0 {name=MK5C9 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 1770 0 0 {name=l5c9a lab=MK5G8}
+C {lab_pin.sym} 10620 1830 0 0 {name=l5c9b lab=MK5G9}
+C {lab_pin.sym} 10580 1800 0 0 {name=l5c9c lab=VCG}
+C {lab_pin.sym} 10620 1800 0 0 {name=l5c9d lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 10600 2000 0 0 {name=MK5C10 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10620 1970 0 0 {name=l5c10a lab=MK5G9}
+C {lab_pin.sym} 10620 2030 0 0 {name=l5c10b lab=MK5K}
+C {lab_pin.sym} 10580 2000 0 0 {name=l5c10c lab=VCG}
+C {lab_pin.sym} 10620 2000 0 0 {name=l5c10d lab=VDD}
+C {capa.sym} 11300 200 0 0 {name=CW_MK5G1 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 170 0 0 {name=lcg1a lab=MK5G1}
+C {lab_pin.sym} 11300 230 0 0 {name=lcg1b lab=VSS}
+C {capa.sym} 11300 400 0 0 {name=CW_MK5G2 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 370 0 0 {name=lcg2a lab=MK5G2}
+C {lab_pin.sym} 11300 430 0 0 {name=lcg2b lab=VSS}
+C {capa.sym} 11300 600 0 0 {name=CW_MK5G3 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 570 0 0 {name=lcg3a lab=MK5G3}
+C {lab_pin.sym} 11300 630 0 0 {name=lcg3b lab=VSS}
+C {capa.sym} 11300 800 0 0 {name=CW_MK5G4 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 770 0 0 {name=lcg4a lab=MK5G4}
+C {lab_pin.sym} 11300 830 0 0 {name=lcg4b lab=VSS}
+C {capa.sym} 11300 1000 0 0 {name=CW_MK5G5 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 970 0 0 {name=lcg5a lab=MK5G5}
+C {lab_pin.sym} 11300 1030 0 0 {name=lcg5b lab=VSS}
+C {capa.sym} 11300 1200 0 0 {name=CW_MK5G6 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 1170 0 0 {name=lcg6a lab=MK5G6}
+C {lab_pin.sym} 11300 1230 0 0 {name=lcg6b lab=VSS}
+C {capa.sym} 11300 1400 0 0 {name=CW_MK5G7 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 1370 0 0 {name=lcg7a lab=MK5G7}
+C {lab_pin.sym} 11300 1430 0 0 {name=lcg7b lab=VSS}
+C {capa.sym} 11300 1600 0 0 {name=CW_MK5G8 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 1570 0 0 {name=lcg8a lab=MK5G8}
+C {lab_pin.sym} 11300 1630 0 0 {name=lcg8b lab=VSS}
+C {capa.sym} 11300 1800 0 0 {name=CW_MK5G9 m=1 value=1.50f lvs_ignore=open}
+C {lab_pin.sym} 11300 1770 0 0 {name=lcg9a lab=MK5G9}
+C {lab_pin.sym} 11300 1830 0 0 {name=lcg9b lab=VSS}
+T {XC5 common gate, 10 in series of 8/1 (DC's density, as XC4): the 32/1 one let XC5 read 4.2x at 100 nA fs; at ss it reads 0.86 at its breakpoint (31.6 uA) against 0.87} 10660 180 0 0 0.2 0.2 {}
+T {XC5 common gate 2 of 10} 10660 380 0 0 0.2 0.2 {}
+T {XC5 common gate 3 of 10} 10660 580 0 0 0.2 0.2 {}
+T {XC5 common gate 4 of 10} 10660 780 0 0 0.2 0.2 {}
+T {XC5 common gate 5 of 10} 10660 980 0 0 0.2 0.2 {}
+T {XC5 common gate 6 of 10} 10660 1180 0 0 0.2 0.2 {}
+T {XC5 common gate 7 of 10} 10660 1380 0 0 0.2 0.2 {}
+T {XC5 common gate 8 of 10} 10660 1580 0 0 0.2 0.2 {}
+T {XC5 common gate 9 of 10} 10660 1780 0 0 0.2 0.2 {}
+T {XC5 common gate 10 of 10} 10660 1980 0 0 0.2 0.2 {}
