@@ -1,0 +1,27 @@
+# rect: main loop gain 2.8 dB at +100 uA sf
+
+Seen (loop bench, sf: ss-like nfet, slow LVT pfet, 1.62 V, -40 C): gain_p100u 2.8 dB (row at least 20 dB); slow 22 dB.
+At +100 uA GP sat at 0.07 V (headroom bench gp_p100u_v), where gain stage A's nfet (0.42/4) is in triode: the
+stage's gain there is 1.7 (inverter alone, DC sweep at sf: 1.7 at GP = 0.07 V, 18 at 0.15 V, 59 at 0.2 V).
+Cause: the IN window closes at sf. At -100 uA IN must stay under G1 = VDD - V_SG(D) (0.78 V at sf) by the n
+follower's V_DS; at +100 uA IN must sit V_SG(MPF) (0.67 V at 160/0.35) above a GP the stage can still drive.
+VDD - V_SG(D) - V_SG(MPF) is 0.10 V at sf against 0.20 V at ss: both are LVT pfets, slower at sf than at ss,
+while the stages' trip (0.71 V sf, 0.78 V ss) falls at sf with the faster nfet.
+Tried (scratch loop deck, three copies of the bench's circuit; sf gain at +100 uA / -100 uA, ss at -100 uA):
+- stage nfets 0.42/8 (trip up 40 mV): 7.2 / 25 dB; with MPF 320: 12.8 / 36.8; 0.42/12: 14.3 / 23.2; 0.42/16
+  took -100 uA below 0 dB (n follower without V_DS).
+- MPF and its replica RP at 640 (4x) with 0.42/8: 19.6 / 36.8 dB, but the extra 2 pF on GP left -4 deg at
+  -100 nA sf; the n follower at 160 (4x) left 14 deg there.
+- MPF 960 with RP at 160 and MG 56 or 84 units: the Q node slowed, replica loop 25 deg at x = 0.
+- B's nfet longer than A's (trip under A's): I_q fell to 0.6 nA at tt (B then sinks I_G at no input).
+Fix: MPF 960/0.35 (V_SG at 100 uA sf about 60 mV lower), RP kept at 160 (1/6), RN at 240 = 6x the n follower
+(40/0.5), so the product of the two ratios is 1 and I_q = I_RP as before; stage nfets 0.42/6 in both A and B;
+CZ and CZN 6 pF (2 x 75/20 MIM). MPF's n-well (1.4 pF on IN) and RN's p-well (on AB) cost phase: with 3 pF and
+RN 480 (n follower 80) the loop bench gave 28.7 deg (main) and 31.2 deg (replica) at -100 nA sf.
+Loop (scratch deck, wells as in the schematic): sf +100 uA 22.1 dB, -100 uA 40.1; ss 40.4 / 33.0; main loop
+pm 53 to 74 deg at +/-100 nA and x = 0, replica loop 60 to 75 deg, at every corner.
+Cost: V_AB (GN - GP at no input) falls by the wider followers' V_GS, so gain stage B, held under its own
+output level, sources more into GN: I_q at fs 18.7 nA (was 14.2), at fast 13 (10.6), tt 8.0 (7.5). Headroom
+fs: idle_out_ua 0.512 (0.426 with the XC5 change alone), copy_err_na_100n 48 (15.5): at -100 nA the p
+follower still carries I_q^2/|x| and the flip adds it to D. MPF's gate area is 6x (336 um2): the charge at
+a zero crossing grows with it (rect-zero-crossing.md); the sine bench was not run on this change.
