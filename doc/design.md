@@ -69,8 +69,9 @@ those points, not by a trip-point window (F6).
 
 As built (second revision, loop fix): MPF is LVT 960/0.35, MNF 40/0.5; the replicas are RP 160/0.35 (1/6
 of MPF) and RN 240/0.5 (6x MNF), so the two ratios cancel and I_q = I_RP; the gain stages' nfets are 0.42/6;
-the gate zeros use 6 pF (MPF's well puts 1.4 pF on IN). At sf the window VDD - V_SG(D) - V_SG(MPF) is 0.1 V; this keeps the main loop at 22 dB at +100 uA
-there (2.8 dB with MPF 160 and 0.42/4). Cost and attempts: notes/rect-loop-gain-sf.md.
+the gate zeros use 6 pF (MPF's well puts 1.4 pF on IN). At sf the window VDD - V_SG(D) - V_SG(MPF) is
+0.1 V; this keeps the main loop at 22 dB at +100 uA there (2.8 dB with MPF 160 and 0.42/4). Cost and
+attempts: notes/rect-loop-gain-sf.md.
 
 Rival route, built beside it: a translinear (floating current source) class-AB driver between gn and
 gp, referenced to a replica of IN, with both gates driven to near the rails.

@@ -18,10 +18,12 @@ Fix: MPF 960/0.35 (V_SG at 100 uA sf about 60 mV lower), RP kept at 160 (1/6), R
 (40/0.5), so the product of the two ratios is 1 and I_q = I_RP as before; stage nfets 0.42/6 in both A and B;
 CZ and CZN 6 pF (2 x 75/20 MIM). MPF's n-well (1.4 pF on IN) and RN's p-well (on AB) cost phase: with 3 pF and
 RN 480 (n follower 80) the loop bench gave 28.7 deg (main) and 31.2 deg (replica) at -100 nA sf.
-Loop (scratch deck, wells as in the schematic): sf +100 uA 22.1 dB, -100 uA 40.1; ss 40.4 / 33.0; main loop
-pm 53 to 74 deg at +/-100 nA and x = 0, replica loop 60 to 75 deg, at every corner.
+Loop bench: sf gain_p100u 22.1 dB, gain_n100u 40.1, pm_rect_deg 56.3 (was 2.8 / 41.1 / 48.0); slow 40.4 /
+33.0 / 56.2 (was 22.1 / 37.7). Scratch loop deck at tt, fast, fs: main loop pm 53 to 74 deg at +/-100 nA and
+x = 0, replica loop 60 to 75 deg.
 Cost: V_AB (GN - GP at no input) falls by the wider followers' V_GS, so gain stage B, held under its own
-output level, sources more into GN: I_q at fs 18.7 nA (was 14.2), at fast 13 (10.6), tt 8.0 (7.5). Headroom
-fs: idle_out_ua 0.512 (0.426 with the XC5 change alone), copy_err_na_100n 48 (15.5): at -100 nA the p
-follower still carries I_q^2/|x| and the flip adds it to D. MPF's gate area is 6x (336 um2): the charge at
-a zero crossing grows with it (rect-zero-crossing.md); the sine bench was not run on this change.
+output level, sources more into GN and I_q rises at fs and fast (scratch, the n follower at no input: fs 18.7
+nA against 14.2). Headroom bench against the XC5 change alone: fs idle_out_ua 0.506 (0.426), copy_err_na_100n
+45.2 (15.5); fast 0.359 (0.317), 55.9 (37.7); fs 1.62 V idle 0.323 (0.275); tt, slow, sf within 0.006 uA and
+3 nA. At -100 nA the p follower still carries I_q^2/|x|, which the flip adds to D. MPF's gate area is 6x
+(336 um2): the charge at a zero crossing grows with it (rect-zero-crossing.md); the sine bench was not run.
