@@ -1,6 +1,7 @@
 # rect: main loop gain 2.8 dB at +100 uA sf
 
-Seen (loop bench, sf: ss-like nfet, slow LVT pfet, 1.62 V, -40 C): gain_p100u 2.8 dB (row at least 20 dB); slow 22 dB.
+Seen (loop bench, sf: LVT pfets slower and nfets faster than at ss, 1.62 V, -40 C): gain_p100u 2.8 dB (row at
+least 20 dB); slow 22 dB.
 At +100 uA GP sat at 0.07 V (headroom bench gp_p100u_v), where gain stage A's nfet (0.42/4) is in triode: the
 stage's gain there is 1.7 (inverter alone, DC sweep at sf: 1.7 at GP = 0.07 V, 18 at 0.15 V, 59 at 0.2 V).
 Cause: the IN window closes at sf. At -100 uA IN must stay under G1 = VDD - V_SG(D) (0.78 V at sf) by the n
@@ -21,9 +22,10 @@ RN 480 (n follower 80) the loop bench gave 28.7 deg (main) and 31.2 deg (replica
 Loop bench: sf gain_p100u 22.1 dB, gain_n100u 40.1, pm_rect_deg 56.3 (was 2.8 / 41.1 / 48.0); slow 40.4 /
 33.0 / 56.2 (was 22.1 / 37.7). Scratch loop deck at tt, fast, fs: main loop pm 53 to 74 deg at +/-100 nA and
 x = 0, replica loop 60 to 75 deg.
-Cost: V_AB (GN - GP at no input) falls by the wider followers' V_GS, so gain stage B, held under its own
-output level, sources more into GN and I_q rises at fs and fast (scratch, the n follower at no input: fs 18.7
-nA against 14.2). Headroom bench against the XC5 change alone: fs idle_out_ua 0.506 (0.426), copy_err_na_100n
-45.2 (15.5); fast 0.359 (0.317), 55.9 (37.7); fs 1.62 V idle 0.323 (0.275); tt, slow, sf within 0.006 uA and
-3 nA. At -100 nA the p follower still carries I_q^2/|x|, which the flip adds to D. MPF's gate area is 6x
-(336 um2): the charge at a zero crossing grows with it (rect-zero-crossing.md); the sine bench was not run.
+Cost: V_AB (GN - GP at no input) falls by the wider followers' V_GS, so gain stage B, held under its own output
+level, sources more into GN and I_q rises at fs and fast (scratch, with RN 480 and the n follower at 80: 18.7 nA
+at fs against 14.2). Headroom bench against the XC5 change alone: fs idle_out_ua 0.506 (0.426), copy_err_na_100n
+45.2 (15.5); fast 0.359 (0.317), 55.9 (37.7); fs 1.62 V idle 0.323 (0.256), fast 1.62 V 0.298 (0.251); tt, slow,
+sf within 0.006 uA and 3 nA. At -100 nA the p follower still carries I_q^2/|x|, which the flip adds to D. MPF's
+gate area is 6x (336 um2): the charge at a zero crossing grows with it (rect-zero-crossing.md); the sine bench
+was not run.
