@@ -29,3 +29,6 @@ at fs against 14.2). Headroom bench against the XC5 change alone: fs idle_out_ua
 sf within 0.006 uA and 3 nA. At -100 nA the p follower still carries I_q^2/|x|, which the flip adds to D. MPF's
 gate area is 6x (336 um2): the charge at a zero crossing grows with it (rect-zero-crossing.md); the sine bench
 was not run.
+The higher trip costs loop gain at -100 uA on 1.62 V with fast nfets (GN nearer VDD): scratch loop deck, fast 1.62 V
+6.1 -> 1.9 dB, fs 1.62 V 1.7 -> -2.5 dB (loop bench pm_n100u 0 there: |T| stays under 1); no row judges the
+gain there, but the ff_1v62_85c crossing judges its phase margin.
