@@ -32,5 +32,6 @@ was not run.
 The higher trip costs loop gain at -100 uA on 1.62 V with fast nfets (GN nearer VDD): scratch loop deck, fast 1.62 V
 6.1 -> 1.9 dB, fs 1.62 V 1.7 -> -2.5 dB (loop bench pm_n100u 0 there: |T| stays under 1); no row judges the
 gain there, but the ff_1v62_85c crossing judges its phase margin.
-Chip bench at fast after the change: law_err_db 1.49 (was 1.32), bp1_post_db 1.41 (was 0.61), slope_ua_db 0.285
-(was 0.281): the larger I_q at fast reaches the low end of the law and breakpoint 1.
+Chip bench at fast after the change: law_err_db 1.49, bp1_post_db 1.41, slope_ua_db 0.285; with the XC5 change
+alone (no loop fix) 1.45, 1.41, 0.285, so the loop fix does not move them. Both differ from the 1.32 dB, 0.61 dB
+and 0.281 read before the XC5 change; that run was not repeated here, so the cause is not isolated.
