@@ -57,6 +57,14 @@ lappend rows [list n [list $nd {nfet_01v8 0.5 16 pf1 EIN PR} $ma $ma {nfet_01v8 
 lappend rows [list n [list $nd $ma $me $mx $ma $nd]]
 lappend rows [list n [list $nd $ma $mx $me $ma $nd]]
 lappend rows [list n [list $nd {nfet_01v8 0.5 16 VSS EIN pf1} $ma $ma {nfet_01v8 0.5 16 VSS EIN pg1} $nd]]
+# the standing sink on ND (upper half in the middle of the first row, lower half under it) among its eight
+# w copies into A, uppers over lowers
+set wu {nfet_01v8 0.5 16 ps2 EIN A}
+set wl {nfet_01v8 0.5 16 VSS EIN ps2}
+lappend rows [list n [list $nd $wu $wu {nfet_01v8 0.5 16 ps1 EIN ND} $wu $wu $nd]]
+lappend rows [list n [list $nd $wl $wl {nfet_01v8 0.5 16 VSS EIN ps1} $wl $wl $nd]]
+lappend rows [list n [list $nd $wu $wu $wu $wu $nd]]
+lappend rows [list n [list $nd $wl $wl $wl $wl $nd]]
 # wells: {ring diffusion, its contact, body net, nwell or not}
 array set well {p {nsubdiff nsc VDD 1} n {psubdiff psc VSS 0} x {nsubdiff nsc VO 1}}
 set ports {VDD VSS XIN EIN Y SIGN VBN VBNC VBP VBPC}

@@ -207,13 +207,13 @@ C {lab_pin.sym} 2280 1540 0 0 {name=ln78 sig_type=std_logic lab=c3}
 C {lab_pin.sym} 2320 1510 0 1 {name=ln79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2320 1540 0 1 {name=ln80 sig_type=std_logic lab=VDD}
 T {MSP: SIGN output inverter} 2360 1520 0 0 0.2 0.2 {}
-C {capa.sym} -400 2300 0 0 {name=CW1 m=1 value=6.29f lvs_ignore=open}
+C {capa.sym} -400 2300 0 0 {name=CW1 m=1 value=10.69f lvs_ignore=open}
 C {lab_pin.sym} -400 2270 0 0 {name=lw1 sig_type=std_logic lab=A}
 C {lab_pin.sym} -400 2330 0 0 {name=lw2 sig_type=std_logic lab=VSS}
-C {capa.sym} -200 2300 0 0 {name=CW2 m=1 value=8.35f lvs_ignore=open}
+C {capa.sym} -200 2300 0 0 {name=CW2 m=1 value=18.25f lvs_ignore=open}
 C {lab_pin.sym} -200 2270 0 0 {name=lw3 sig_type=std_logic lab=EIN}
 C {lab_pin.sym} -200 2330 0 0 {name=lw4 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 2300 0 0 {name=CW3 m=1 value=6.45f lvs_ignore=open}
+C {capa.sym} 0 2300 0 0 {name=CW3 m=1 value=7.0f lvs_ignore=open}
 C {lab_pin.sym} 0 2270 0 0 {name=lw5 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 0 2330 0 0 {name=lw6 sig_type=std_logic lab=VSS}
 C {capa.sym} 200 2300 0 0 {name=CW4 m=1 value=2.25f lvs_ignore=open}
@@ -305,3 +305,33 @@ C {lab_pin.sym} 1800 2490 0 0 {name=lw48 sig_type=std_logic lab=VSS}
 C {capa.sym} 2000 2460 0 0 {name=CW25 m=1 value=0.57f lvs_ignore=open}
 C {lab_pin.sym} 2000 2430 0 0 {name=lw49 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2000 2490 0 0 {name=lw50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1980 0 0 {name=MSK2 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1950 0 1 {name=ls100 sig_type=std_logic lab=ND}
+C {lab_pin.sym} 180 1980 0 0 {name=ls101 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 220 2010 0 1 {name=ls102 sig_type=std_logic lab=ps1}
+C {lab_pin.sym} 220 1980 0 1 {name=ls103 sig_type=std_logic lab=VSS}
+T {MSK2: with MSK1, I_s = E_c/8 by W/L (about E_c/10, as MEF1/MEF2) standing sink on ND: ND settles in about 1.3 us when the follower stops drawing, not in a 1/t tail} 260 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1980 0 0 {name=MSK1 W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1950 0 1 {name=ls104 sig_type=std_logic lab=ps1}
+C {lab_pin.sym} 880 1980 0 0 {name=ls105 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 920 2010 0 1 {name=ls106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1980 0 1 {name=ls107 sig_type=std_logic lab=VSS}
+T {MSK1: lower half of the sink} 960 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1980 0 0 {name=MSW2[7:0] W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1950 0 1 {name=ls108 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1580 1980 0 0 {name=ls109 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 1620 2010 0 1 {name=ls110 sig_type=std_logic lab=ps2}
+C {lab_pin.sym} 1620 1980 0 1 {name=ls111 sig_type=std_logic lab=VSS}
+T {MSW2[7:0]: w copy of I_s into A, 8 stacks of the sink, so Y is unchanged; 8 against w 7.91 leaves Y(0) 1 % of w I_s high, never under zero} 1660 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1980 0 0 {name=MSW1[7:0] W=0.5 L=16 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 1950 0 1 {name=ls112 sig_type=std_logic lab=ps2}
+C {lab_pin.sym} 2280 1980 0 0 {name=ls113 sig_type=std_logic lab=EIN}
+C {lab_pin.sym} 2320 2010 0 1 {name=ls114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1980 0 1 {name=ls115 sig_type=std_logic lab=VSS}
+T {MSW1[7:0]: lower halves, mid nodes shared} 2360 1960 0 0 0.2 0.2 {}
+C {capa.sym} 2200 2460 0 0 {name=CW26 m=1 value=1.12f lvs_ignore=open}
+C {lab_pin.sym} 2200 2430 0 0 {name=lw51 sig_type=std_logic lab=ps1}
+C {lab_pin.sym} 2200 2490 0 0 {name=lw52 sig_type=std_logic lab=VSS}
+C {capa.sym} 2400 2460 0 0 {name=CW27 m=1 value=8.83f lvs_ignore=open}
+C {lab_pin.sym} 2400 2430 0 0 {name=lw53 sig_type=std_logic lab=ps2}
+C {lab_pin.sym} 2400 2490 0 0 {name=lw54 sig_type=std_logic lab=VSS}
