@@ -28,18 +28,19 @@ Fix, built in bpcell: a standing sink I_s on ND, MSK2/MSK1 (W 0.5 L 16 twice on 
 E_c/10 as simulated, as MEF1/MEF2), and its w copy into A, MSW2/MSW1 (eight stacks of the same kind), so
 Y is unchanged; 8 against w 7.91 leaves Y(0) 1 % of w I_s high (about 3 nA a cell), never under zero.
 The drawn cell grows from 12240 to 16032 um2 (four rows of L 16); DRC and LVS clean. Figures, extracted
-cell: loop bench sf, cell cases 58.9 to 87.8 deg (worst E_c + 100 nA). Chip bench at slow (codes 16 14
-12 7 7; its run.sp run by hand, the bench's 15 minutes ran out on the shared machine): bp_post 0.24 dB
-(+0.24, +0.20, +0.20, -0.22, -0.22; was 0.57), law_err 1.09 dB, Iq 49.5 uA; the pre-trim + knee of cell
-1 is not read there ("slope does not step down"). Sign bench at slow, 85 C: trip against the knee -0.050
-dB, t_sign 2.181 us (the drawn cell before: -0.060 dB, 2.178 us). Y with no input, headroom deck
-(scratch, Y of each cell on its own): 2.4 to 2.5 nA a cell above the cell before at tt (extracted and as
-schematic), 0.2 to 0.5 nA at fs (extracted). The headroom bench's rect_idle reads rect's copies only: tt
-0.191 uA, fs 0.448 uA, the same as before. The extracted cell, old or new, gives 370 to 500 nA more Y
-with no input than its schematic (tt cell 1: 492 against 118 nA), which that row does not see. With
-ideal 40 nA and 316 nA sources (scratch decks): the 3 us staircase reads within 0.04 dB of its own DC
-knees (last column), which move under 0.02 dB; the - sign reads +0.03, -0.08, -0.06, -0.18, -0.31; the
-chip bench's run.sp read bp_post 0.29 dB, law_err 1.03 dB, Iq 52.2 uA.
+cell: loop bench, cell cases 58.9 to 87.8 deg at sf, 56.8 to 108.0 deg at slow (worst E_c + 100 nA).
+Chip bench at slow (codes 16 14 12 7 7; its run.sp run by hand, the bench's 15 minutes ran out on the
+shared machine): bp_post 0.24 dB (+0.24, +0.20, +0.20, -0.22, -0.22; was 0.57), law_err 1.09 dB, Iq 49.5
+uA; the pre-trim + knee of cell 1 is not read there ("slope does not step down"). Sign bench at slow,
+-40 / 85 C: trip against the knee -0.042 / -0.050 dB, t_sign 1.784 / 2.181 us (the drawn cell before:
+-0.053 / -0.060 dB, 1.763 / 2.178 us). Y with no input, headroom deck (scratch, Y of each cell on its
+own): 2.4 to 2.5 nA a cell above the cell before at tt (extracted and as schematic), 0.2 to 0.5 nA at fs
+(extracted). The headroom bench's rect_idle reads rect's copies only: tt 0.191 uA, fs 0.448 uA, the same
+as before. The extracted cell, old or new, gives 370 to 500 nA more Y with no input than its schematic
+(tt cell 1: 492 against 118 nA), which that row does not see. With ideal 40 nA and 316 nA sources
+(scratch decks): the 3 us staircase reads within 0.04 dB of its own DC knees (last column), which move
+under 0.02 dB; the - sign reads +0.03, -0.08, -0.06, -0.18, -0.31; the chip bench's run.sp read bp_post
+0.29 dB, law_err 1.03 dB, Iq 52.2 uA.
 
 Left at slow: the - sign's DC knees sit 0.08 to 0.23 dB under the + sign's for cells 2 to 5, because
 rect's copies are 1.0 to 3.4 % higher for -x and calibration trims only the + sign; the sink does not
