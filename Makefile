@@ -48,10 +48,12 @@ sim: setup netlist layout build/cal_ctrl
 unit: setup
 	$(VENV)/bin/python3 tests/run.py
 
-# both configurations run to their verdicts; the target fails if either fails
+# both configurations run to their verdicts, the core's beside the whole circuit's (its log is printed
+# after); the target fails if either fails
 test: setup netlist layout build/cal_ctrl unit
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
-	@rc=0; signoff run $(CONFIG) || rc=1; signoff run $(CORE) || rc=1; exit $$rc
+	@rc=0; signoff run $(CORE) -j 2 >build/core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) || rc=1; wait $$core || rc=1; echo; cat build/core.log; exit $$rc
 
 # the short benches at sf 1.98 V and fs 1.62 V (outside CI): writes doc/crossings.md
 crossings: setup netlist layout build/cal_ctrl
