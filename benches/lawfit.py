@@ -1,4 +1,4 @@
-"""The law figures of architecture.md ("The law", "Best-fit line"), shared by the bench post scripts.
+"""The law figures (the law and its best-fit line), shared by the bench post scripts.
 
 Best-fit line: the minimax (Chebyshev) line of out against 20*log10(|x|) over the DC points of one
 sign. law_err_db = worst |out - line| / slope. The least-squares error is printed beside it.

@@ -5,7 +5,7 @@ scrpwl sine bench: 250 kHz sine of peak iamp on IF, top at code 16
 *      +iamp in steps of iamp/10, and a second one from -iamp/20 to +iamp/20 in steps of iamp/40 (the law's
 *      bend near zero). Each point takes about 5 s (gmin stepping), so the points are few.
 * err_db = |mean(out) - mean(law(x(t)))| / (0.25 uA/dB): the output error read as a level error, as
-* every law figure is (design-review case of issue 5: a ratio reading would hide offsets at 30 uA).
+* every law figure is (a ratio reading would hide offsets at 30 uA).
 .include $ROOT/spice/scrpwl.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u

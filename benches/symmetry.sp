@@ -1,5 +1,5 @@
 scrpwl symmetry bench: half-wave symmetry at +/-1 uA DC, top at code 16
-* architecture.md "Benches" (symmetry). asym_pct = |out(+1 uA) - out(-1 uA)| / mean * 100.
+* asym_pct = |out(+1 uA) - out(-1 uA)| / mean * 100.
 .include $ROOT/spice/scrpwl.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u

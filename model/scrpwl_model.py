@@ -1,4 +1,4 @@
-"""scrpwl model: the law composed from block figures (architecture.md, "The law").
+"""scrpwl model: the law composed from block figures.
 
     out(x) = S( XLIN(|x|) + sum_k Y( XC_k(|x|) ) )
 

@@ -1,5 +1,4 @@
-// cal_ctrl: start-up trim of the five breakpoint cells by successive approximation
-// (architecture.md, "Calibration").
+// cal_ctrl: start-up trim of the five breakpoint cells by successive approximation.
 //
 // After reset every code is 16, sel is 0 and done is 0. On the first clock cell 1 is selected (its
 // reference R_1 steered to the input); after a settle of 16 clocks the cell's code is searched from

@@ -24,7 +24,7 @@ module tb_cal_ctrl;
   localparam real T_CLK    = 1000.0;   // ns: 1 MHz clock
   localparam real E_NOM    = 316.0;    // nA
   localparam real DZ_LSB   = 0.1;      // undecided band of the cell model, in LSB
-  localparam int  SETTLE   = 16;       // clocks of settle after sel moves (architecture.md)
+  localparam int  SETTLE   = 16;       // clocks of settle after sel moves
   localparam int  WAIT     = 8;        // clocks from a trial code to its decision
   localparam int  CELL_CLK = SETTLE + 5 * WAIT;  // 56 clocks a cell
   localparam int  DONE_CLK = 1 + 5 * CELL_CLK;   // done on the 281st clock after reset

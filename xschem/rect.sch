@@ -31,48 +31,48 @@ C {lab_pin.sym} 120 230 0 0 {name=l2 lab=GP}
 C {lab_pin.sym} 80 200 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 120 200 0 0 {name=l4 lab=VDD}
 T {gain stage A (IN to GP), p: LVT 1/4; with the standard-V_T n below, the trip (0.78 V ss, 0.89 tt, 1.01 ff) sits high enough for the p follower at +100 uA ss} 160 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MIN W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MIN W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l5 lab=GP}
 C {lab_pin.sym} 120 430 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 80 400 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 120 400 0 0 {name=l8 lab=VSS}
-T {gain stage A, n: nfet_01v8 0.42/6: the trip 40 to 60 mV above the 0.42/4 one, so GP stays off VSS at +100 uA sf (0.42/4: 2.8 dB there; 0.42/8 and 0.42/10 took the -100 uA loop at ss under 20 dB)} 160 380 0 0 0.2 0.2 {}
+T {gain stage A, n: nfet_01v8 0.42/4 (standard V_T raises the trip)} 160 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=MIP2 W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 120 630 0 0 {name=l10 lab=GN}
 C {lab_pin.sym} 80 600 0 0 {name=l11 lab=IN}
 C {lab_pin.sym} 120 600 0 0 {name=l12 lab=VDD}
 T {gain stage B (IN to GN), as A: each follower gate has its own stage, so GN reaches the n follower's drive at -100 uA ff/fs however negative V_AB is (one stage and a level shift lost the loop there)} 160 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MIN2 W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=MIN2 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 770 0 0 {name=l13 lab=GN}
 C {lab_pin.sym} 120 830 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 80 800 0 0 {name=l15 lab=IN}
 C {lab_pin.sym} 120 800 0 0 {name=l16 lab=VSS}
-T {gain stage B, n, as MIN (a B trip under A's left I_q near 0 at tt)} 160 780 0 0 0.2 0.2 {}
+T {gain stage B, n, as MIN} 160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1000 0 0 {name=MNF W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 970 0 0 {name=l17 lab=G1}
 C {lab_pin.sym} 120 1030 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 80 1000 0 0 {name=l19 lab=GN}
 C {lab_pin.sym} 120 1000 0 0 {name=l20 lab=IN}
 T {n follower: LVT 40/0.5, body on IN (isolated p-well in deep n-well), drain G1 (D)} 160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPF W=960 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1200 0 0 {name=MPF W=160 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1170 0 0 {name=l21 lab=IN}
 C {lab_pin.sym} 120 1230 0 0 {name=l22 lab=P}
 C {lab_pin.sym} 80 1200 0 0 {name=l23 lab=GP}
 C {lab_pin.sym} 120 1200 0 0 {name=l24 lab=IN}
-T {p follower: LVT 960/0.35, own n-well on IN; W/L 2740 for V_SG at +100 uA sf (about 60 mV under the 160 one): VDD - V_SG(D) - V_SG(MPF) leaves IN a window of only 0.1 V there; its gate area times the GP step at a crossing is charge that bypasses the followers} 160 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MRN W=240 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {p follower: LVT 160/0.35, own n-well on IN; W/L 457 for V_SG at +100 uA ss; its gate area times the GP step at a crossing is charge that bypasses the followers} 160 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 1400 0 0 {name=MRN W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1370 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 120 1430 0 0 {name=l26 lab=AB}
 C {lab_pin.sym} 80 1400 0 0 {name=l27 lab=GN}
 C {lab_pin.sym} 120 1400 0 0 {name=l28 lab=AB}
-T {replica of MNF at 6x its width (gate GN, source AB, own p-well on AB, drain VDD like MNF's near VDD): with RP at 1/6 of MPF the two ratios cancel, so I_q = I_RP as before. Its well is the replica loop's load on AB: at 480 (622 fF) that loop had 31 deg at -100 nA sf} 160 1380 0 0 0.2 0.2 {}
+T {replica of MNF (gate GN, source AB, own p-well on AB, drain VDD like MNF's near VDD)} 160 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1600 0 0 {name=MRP W=160 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 0 {name=l29 lab=AB}
 C {lab_pin.sym} 120 1630 0 0 {name=l30 lab=Q}
 C {lab_pin.sym} 80 1600 0 0 {name=l31 lab=GP}
 C {lab_pin.sym} 120 1600 0 0 {name=l32 lab=AB}
-T {replica of MPF at 1/6 of its width (gate GP, source AB, own n-well on AB); drain Q. A full-width RP put 2 pF more on GP: -4 deg at -100 nA sf} 160 1580 0 0 0.2 0.2 {}
+T {replica of MPF (gate GP, source AB, own n-well on AB); drain Q} 160 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MQD W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l33 lab=Q}
 C {lab_pin.sym} 820 230 0 0 {name=l34 lab=VSS}
@@ -341,20 +341,20 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 4300 1200 0 0 {name=RZ L=47 model=res_high
 C {lab_pin.sym} 4300 1170 0 0 {name=l213 lab=GP}
 C {lab_pin.sym} 4300 1230 0 0 {name=l214 lab=RZ}
 C {lab_pin.sym} 4280 1200 0 0 {name=l215 lab=VSS}
-T {GP loop zero: high-po 0.35 x 47 um with CZ; the p follower's 1.4 pF well on IN puts a pole near 240 kHz at 100 nA, so CZ is 6 pF (3 pF: 35 deg at -100 nA sf)} 4360 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1400 0 0 {name=CZ W=75 L=20 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {GP loop zero: high-po 0.35 x 47 um with CZ; PM 60 to 80 deg at +/-100 nA at every corner} 4360 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4300 1400 0 0 {name=CZ W=75 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4300 1370 0 0 {name=l216 lab=RZ}
 C {lab_pin.sym} 4300 1430 0 0 {name=l217 lab=VSS}
-T {6 pF MIM, 2 x 75/20} 4360 1380 0 0 0.2 0.2 {}
+T {3 pF MIM} 4360 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4300 1600 0 0 {name=RZN L=47 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 4300 1570 0 0 {name=l218 lab=GN}
 C {lab_pin.sym} 4300 1630 0 0 {name=l219 lab=RZN}
 C {lab_pin.sym} 4280 1600 0 0 {name=l220 lab=VSS}
 T {GN loop zero, as RZ} 4360 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 200 0 0 {name=CZN W=75 L=20 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 200 0 0 {name=CZN W=75 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 5000 170 0 0 {name=l221 lab=RZN}
 C {lab_pin.sym} 5000 230 0 0 {name=l222 lab=VSS}
-T {6 pF MIM, 2 x 75/20} 5060 180 0 0 0.2 0.2 {}
+T {3 pF MIM} 5060 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 400 0 0 {name=CV W=7.5 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 5000 370 0 0 {name=l223 lab=VCG}
 C {lab_pin.sym} 5000 430 0 0 {name=l224 lab=VSS}
@@ -363,11 +363,11 @@ C {capa.sym} 5000 600 0 0 {name=CNFW m=1 value=55.7f lvs_ignore=open}
 C {lab_pin.sym} 5000 570 0 0 {name=l225 lab=IN}
 C {lab_pin.sym} 5000 630 0 0 {name=l226 lab=VDD}
 T {NF well: the kit junction's capacitance at 0.9 V reverse, as a capacitor (see the note at the top)} 5060 580 0 0 0.2 0.2 {}
-C {capa.sym} 5000 800 0 0 {name=CRNW m=1 value=313.2f lvs_ignore=open}
+C {capa.sym} 5000 800 0 0 {name=CRNW m=1 value=55.7f lvs_ignore=open}
 C {lab_pin.sym} 5000 770 0 0 {name=l227 lab=AB}
 C {lab_pin.sym} 5000 830 0 0 {name=l228 lab=VDD}
 T {RN well: the kit junction's capacitance at 0.9 V reverse, as a capacitor (see the note at the top)} 5060 780 0 0 0.2 0.2 {}
-C {capa.sym} 5000 1000 0 0 {name=CPFW m=1 value=1395.9f lvs_ignore=open}
+C {capa.sym} 5000 1000 0 0 {name=CPFW m=1 value=237.7f lvs_ignore=open}
 C {lab_pin.sym} 5000 970 0 0 {name=l229 lab=IN}
 C {lab_pin.sym} 5000 1030 0 0 {name=l230 lab=VSS}
 T {PF well: the kit junction's capacitance at 0.9 V reverse, as a capacitor (see the note at the top)} 5060 980 0 0 0.2 0.2 {}
@@ -375,7 +375,7 @@ C {capa.sym} 5000 1200 0 0 {name=CRPW m=1 value=237.7f lvs_ignore=open}
 C {lab_pin.sym} 5000 1170 0 0 {name=l231 lab=AB}
 C {lab_pin.sym} 5000 1230 0 0 {name=l232 lab=VSS}
 T {RP well: the kit junction's capacitance at 0.9 V reverse, as a capacitor (see the note at the top)} 5060 1180 0 0 0.2 0.2 {}
-C {capa.sym} 5000 1400 0 0 {name=CW_AB m=1 value=14.20f lvs_ignore=open}
+C {capa.sym} 5000 1400 0 0 {name=CW_AB m=1 value=10.20f lvs_ignore=open}
 C {lab_pin.sym} 5000 1370 0 0 {name=l233 lab=AB}
 C {lab_pin.sym} 5000 1430 0 0 {name=l234 lab=VSS}
 C {capa.sym} 5000 1600 0 0 {name=CW_DA m=1 value=23.10f lvs_ignore=open}
@@ -384,13 +384,13 @@ C {lab_pin.sym} 5000 1630 0 0 {name=l236 lab=VSS}
 C {capa.sym} 5700 200 0 0 {name=CW_G1 m=1 value=42.80f lvs_ignore=open}
 C {lab_pin.sym} 5700 170 0 0 {name=l237 lab=G1}
 C {lab_pin.sym} 5700 230 0 0 {name=l238 lab=VSS}
-C {capa.sym} 5700 400 0 0 {name=CW_GN m=1 value=15.85f lvs_ignore=open}
+C {capa.sym} 5700 400 0 0 {name=CW_GN m=1 value=5.85f lvs_ignore=open}
 C {lab_pin.sym} 5700 370 0 0 {name=l239 lab=GN}
 C {lab_pin.sym} 5700 430 0 0 {name=l240 lab=VSS}
-C {capa.sym} 5700 600 0 0 {name=CW_GP m=1 value=50.75f lvs_ignore=open}
+C {capa.sym} 5700 600 0 0 {name=CW_GP m=1 value=10.75f lvs_ignore=open}
 C {lab_pin.sym} 5700 570 0 0 {name=l241 lab=GP}
 C {lab_pin.sym} 5700 630 0 0 {name=l242 lab=VSS}
-C {capa.sym} 5700 800 0 0 {name=CW_IN m=1 value=52.40f lvs_ignore=open}
+C {capa.sym} 5700 800 0 0 {name=CW_IN m=1 value=12.40f lvs_ignore=open}
 C {lab_pin.sym} 5700 770 0 0 {name=l243 lab=IN}
 C {lab_pin.sym} 5700 830 0 0 {name=l244 lab=VSS}
 C {capa.sym} 5700 1000 0 0 {name=CW_MK1A m=1 value=21.10f lvs_ignore=open}
@@ -468,7 +468,7 @@ C {lab_pin.sym} 7800 830 0 0 {name=l292 lab=VSS}
 C {capa.sym} 7800 1000 0 0 {name=CW_NB m=1 value=29.60f lvs_ignore=open}
 C {lab_pin.sym} 7800 970 0 0 {name=l293 lab=NB}
 C {lab_pin.sym} 7800 1030 0 0 {name=l294 lab=VSS}
-C {capa.sym} 7800 1200 0 0 {name=CW_P m=1 value=51.30f lvs_ignore=open}
+C {capa.sym} 7800 1200 0 0 {name=CW_P m=1 value=33.30f lvs_ignore=open}
 C {lab_pin.sym} 7800 1170 0 0 {name=l295 lab=P}
 C {lab_pin.sym} 7800 1230 0 0 {name=l296 lab=VSS}
 C {capa.sym} 7800 1400 0 0 {name=CW_Q m=1 value=10.20f lvs_ignore=open}

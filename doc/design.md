@@ -5,7 +5,8 @@
 The first cut (one VO node driving both followers; |x| in an LVT PMOS diode) met its rows at tt and
 failed at the corners: the sine row at slow (4.94 dB at 300 nA peak), the law at fast (1.53 dB), an
 output of 2.2 uA (fast) and 4.7 uA (fs 1.98 V 85 C) with no input, and a loop with no gain at
-sf 1.62 V -40 C, +100 uA. This section is the change, written before it is built.
+sf 1.62 V -40 C, +100 uA. This section is the change as written before it was built; "As built" at its
+end gives where the circuit differs, and why.
 
 ### What the kit allows (single-device DC sweeps, |V_DS| = 0.5 V, body on source)
 
@@ -67,14 +68,8 @@ source (F6). The gain stage's input level sets IN: it must hold the p follower's
 follower's V_DS at +/-100 uA at slow, sf and ff 1.62 V 85 C; this is checked on the stage's transfer at
 those points, not by a trip-point window (F6).
 
-As built (second revision, loop fix): MPF is LVT 960/0.35, MNF 40/0.5; the replicas are RP 160/0.35 (1/6
-of MPF) and RN 240/0.5 (6x MNF), so the two ratios cancel and I_q = I_RP; the gain stages' nfets are 0.42/6;
-the gate zeros use 6 pF (MPF's well puts 1.4 pF on IN). At sf the window VDD - V_SG(D) - V_SG(MPF) is
-0.1 V; this keeps the main loop at 22 dB at +100 uA there (2.8 dB with MPF 160 and 0.42/4). Cost and
-attempts: notes/rect-loop-gain-sf.md.
-
-Rival route, built beside it: a translinear (floating current source) class-AB driver between gn and
-gp, referenced to a replica of IN, with both gates driven to near the rails.
+Rival route, not built: a translinear (floating current source) class-AB driver between gn and gp,
+referenced to a replica of IN, with both gates driven to near the rails.
 
 ### R-c: the flip
 
@@ -97,9 +92,24 @@ up to 3 dB at tt on a 25 us ramp.
 
 ### Bias
 
-IE1..IE5 within +/-3 % over corners (today -7.2 %/+5.6 %): every mirror drain in the IE path matched
-(cascodes on both sides), VBPC's device sized for slow. I_AB is a series-unit copy of the bias block's
-units (ratio-set), no new pins.
+IE1..IE5 within +/-3 % over corners (the first cut moved -7.2 %/+5.6 %): every unit of the IE path is
+cascoded on both sides (W 1 L 1 unit cascodes), and VBPC's diode is W 1 L 6, sized for slow
+(notes/bias-ie-cascodes.md). rect's I_G comes from VBP (0.42/2), no new pins.
+
+### As built
+
+| part | written above | as built (xschem/rect.sch, xschem/bpcell.sch) | why (notes/) |
+|---|---|---|---|
+| DC's current | split followers, r part from VCG | XR, a 0.1 copy of D with its own common gate, into an n mirror that sinks it from VCG; D 1.1x wide; MBY (gate VBN) carries XR's share where DC runs out of V_SG | the split pinned VCG at IN (rect-split-follower.md) |
+| gain stage | one stage, n gate V_AB above gp | two equal stages from IN, A to GP and B to GN; the replica loop trims GN only (MG, 28 units of the Q diode, against I_G from VBP) | one stage lost the loop at -100 uA ff/fs (rect-gain-stage.md, rect-idle-gain-stage.md) |
+| compensation | MIM from gp to gn | a zero on each gate: high-po 47 um (about 270 kohm) in series with 3 pF MIM | 60 to 80 deg at +/-100 nA; a plain capacitor gave 35 to 45 deg (rect-gain-stage.md) |
+| followers | the sizes of the first cut | MPF LVT 160/0.35, MNF 40/0.5, replicas RP and RN the same sizes; gain stages' nfets 0.42/4 | a 6x wider MPF (960/0.35, RP at 1/6, 6 pF zeros) gave 22 dB at +100 uA sf but lost the 250 kHz sine at 300 nA (6.5 to 7.7 dB): reverted (rect-loop-gain-sf.md) |
+| start-up | none | 0.3 pF MIM from VCG to VSS, and MSS (senses D without a common gate), MSN (2x XR) and MSU (pulls VCG down while XR is dead) | rect came up dead at slow and sf (rect-vcg-startup.md) |
+| flip | high-swing cascode on N2 | N2 0.95x N1 (self-cascoded LVT), which trims its drain 1 V above P to 1 to 3 % | halfwave_symmetry rows met at tt (0.14 %) |
+| wells | the kit's junctions | capacitors of the kit junctions' capacitance at 0.9 V reverse (rect); bpcell keeps the kit diode on the p follower's well | the junction models conduct near zero bias and stall DC at nA nodes (rect-well-junction-model.md) |
+| SIGN | rect- against f E_c, copies scaled by M | VO against RG, the gate of MRN, a 20x replica of the n follower at about E_c/10; MEG returns the replica's current to XIN | the current taps were slow or imprecise (cell-sign-replica.md) |
+| cell loop | not written | inverter's p half fed from MPS (0.1 uA) with a reservoir MCD, MOS capacitor MCO on VO, inverter L 0.5, p follower W 2 with its well on VO | 21 to 35 deg and no hold at 2.5 uA (cell-loop-margin.md) |
+| nd sink | not written | a standing sink of about E_c/8 on the rect- diode node (MSK1/MSK2) and its w copy into A (MSW1/MSW2) | a saturated cell's Y crept up for tens of us (bp-slow-offset.md) |
 
 ### What is judged, and where
 
@@ -113,8 +123,11 @@ units (ratio-set), no new pins.
 | phase margin of the main loop (+/-100 nA, +/-100 uA) and of the replica loop | loop | loop_stability |
 | main loop crossover at 100 nA; phase margin at x = 0 | loop | printed |
 | SIGN trip against Y's knee | sign | project row, within 0.1 dB |
+| power-up to a live rect (XC1 at 300 nA in), and its time | startup | project rows, every corner |
+| IE1..IE5 against IREF/16 | bias | project row, within 3 %, every corner |
+| each of the rows above at ff 1.62 V 85 C, ff 1.98 V -40 C, ss 1.98 V 85 C | the same | project rows (names end in the crossing) |
 
-## Estimated wiring and wells (schematics not yet drawn)
+## Estimated wiring and wells (blocks not drawn)
 
 Every schematic net other than VDD and VSS carries a capacitor to VSS for its wiring, until the block is
 drawn:
@@ -122,12 +135,13 @@ drawn:
     C_w = 0.3 fF per device terminal on the net + 0.05 fF per um of route,
     route = 5 um per terminal + the widest device on the net (um)
 
-(metal 1 over field, about 0.05 fF/um with fringe). Each follower whose body is its source carries its
-well as the kit's junctions: an n follower in an isolated p-well, sky130_fd_pr__model__parasitic__diode_pw2dn
-(p-well to deep n-well) plus ..._diode_ps2dn (deep n-well to substrate, cathode to VDD); a p follower
-in its own n-well, ..._diode_ps2dn from VSS to the well (the kit has no n-well to substrate model; the
-deep n-well one is the nearest). A well's area is (W + 2 um)(L + 2 um) and its perimeter 2(W + L + 4 um)
-for one device.
+(metal 1 over field, about 0.05 fF/um with fringe). Each follower whose body is not VSS or VDD carries its
+well: in rect (both followers and both replicas) as a capacitor of the kit junctions' capacitance at 0.9 V
+reverse (p-well to deep n-well 0.264 fF/um2 + 0.314 fF/um; n-well to substrate 0.039 fF/um2 +
+0.678 fF/um), since in ngspice 45 the kit's junction models conduct near zero bias and stall the DC
+solution at nA nodes; in bpcell the p follower's n-well on VO as the kit's diode
+sky130_fd_pr__model__parasitic__diode_ps2dn (VO sits well above zero bias there). A well's area is
+(W + 2 um)(L + 2 um) and its perimeter 2(W + L + 4 um) for one device.
 
 Both kinds of estimate carry `lvs_ignore=open`: `make netlist` writes build/xschem/CELL.spice with them
 (simulation) and build/xschem/lvs/CELL.spice without them (`set lvs_ignore 1`, for LVS). A drawn block

@@ -35,3 +35,6 @@ gain there, but the ff_1v62_85c crossing judges its phase margin.
 Chip bench at fast after the change: law_err_db 1.49, bp1_post_db 1.41, slope_ua_db 0.285; with the XC5 change
 alone (no loop fix) 1.45, 1.41, 0.285, so the loop fix does not move them. Both differ from the 1.32 dB, 0.61 dB
 and 0.281 read before the XC5 change; that run was not repeated here, so the cause is not isolated.
+Reverted: with the wide p follower and 6 pF zeros the 250 kHz sine at 300 nA read 6.5 to 7.7 dB at every corner
+(sign-off run of commit 0760a0b; mean output 0.51 uA against 2.41 uA of DC law at tt); the same bench with the
+rect before the change reads 0.44 dB at tt. rect is back at the XC5 change alone; sf +100 uA keeps about 3 dB.
