@@ -20,31 +20,37 @@ design is described in doc/design.md.
 
 ## Results
 
-From the sign-off run `make test` (signoff run signoff/scrpwl.toml) on commit e75f4a6, 2026-12-25,
-on this machine, schematic netlists (no layout is drawn yet); its table is
-build/signoff/scrpwl/spec/table.md of that run. Corners: tt (tt, 1.8 V, 27 C, load 0.9 V), slow
-(ss, 1.62 V, -40 C, load 1.2 V), fast (ff, 1.98 V, 85 C, load 0.6 V); samples: fixed-seed mismatch
-at tt.
+Run **A**: `.ci/run` on a clean clone of commit 0760a0b, 2026-12-25, this machine (both sign-off
+configurations; bpcell and trimdac drawn and extracted, the other blocks from their schematics with
+estimated wiring and wells). Run **B**: the sine and headroom benches re-run after rect's wide p
+follower of run A was reverted (it lost the 250 kHz sine); the whole sign-off was not re-run after it.
+Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V, 85 C), sf (1.62 V, -40 C),
+fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables: build/signoff/NAME/spec/table.md.
 
-| row | limit | worst figure | where | status |
+| row | limit | worst figure (run) | where | status |
 |---|---|---|---|---|
-| law conformance after trim, against the best-fit line | at most 1.5 dB | 1.53 dB (0.73 slow, 1.01 tt) | fast | **missed**, pending |
-| stretch: law conformance at typical | at most 1.0 dB | 1.008 dB | tt | missed (stretch, gates nothing) |
-| breakpoint location before trim (printed) | 0.5 dB | 1.87 dB | tt sample 3 | printed (stretch) |
-| breakpoint location after trim | at most 0.5 dB | 0.46 dB | tt sample 5 of 10 | met |
-| half-wave symmetry at +/-1 uA | at most 4 % | 1.04 % | tt sample 2 of 30 | met |
-| 250 kHz sine, 300 nA and 30 uA peak | at most 1 dB | 4.94 dB (0.23 tt, 0.48 fast) | slow, 300 nA | **missed**, pending |
-| sign of +/-10 nA resolved | at most 1 us | 0.61 us | slow, -40 C | met on the schematic; the extracted cell is not built |
-| quiescent current after trim | at most 180 uA | 41.9 uA | tt | met |
-| model against transistors on law error | at most 0.3 dB | 0.029 dB | tt | met |
-| main function: best-fit zero, from power-up with calibration | 49.5 to 70 nA | 66.5 nA | tt | met |
-| calibration logic bench: failures / outputs unknown after reset | 0 / 0 | 0 / 0 | Icarus | met |
-| OpenROAD flow of cal_ctrl: violations, setup and hold slack | 0, >= 0, >= 0 ns | 0, 797 ns, 0.194 ns | slow and fast | met |
-| project rows: slope 0.25 uA/dB +/-10 %; rect dV_IN <= 40 mV; V_DS match <= 50 mV; loop phase margin >= 45 deg | | 0.265 uA/dB (fast); 2.1 mV (slow); 35.7 mV (tt); 50.8 deg (fast) | | met |
+| law conformance after trim | at most 1.5 dB | 2.59 dB (A); 0.91 tt, 1.01 slow, 1.03 sf, 1.47 fast | fs | **missed** |
+| breakpoint location after trim, samples | at most 0.5 dB | 1.34 dB (A) | tt sample 1, cell 5 | **missed** |
+| breakpoint location after trim, corners | at most 0.5 dB | 1.43 dB at fast, cell 1; fs unread (A); 0.22 to 0.29 elsewhere | fast, fs | **missed** |
+| half-wave symmetry at +/-1 uA | at most 4 % | 1.21 % of 30 samples; 0.87 % at fs (A) | | met |
+| 250 kHz sine, 300 nA peak | at most 1 dB | 6.5 to 7.7 dB (A); 0.44 dB at tt (B) | every corner (A) | **missed** (A) |
+| 250 kHz sine, 30 uA peak | at most 1 dB | 0.25 dB (A) | fast | met |
+| sign of +/-10 nA resolved, drawn cell | at most 1 us | 1.99 us (-40 C), 2.36 us (85 C) (A) | slow | **missed** |
+| quiescent current after trim | at most 180 uA | 43.3 uA (A) | tt | met |
+| main function: best-fit zero | 49.5 to 70 nA | 60.5 nA (A) | tt | met |
+| slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.282 fast, 0.279 fs (A) | fast, fs | **missed** |
+| phase margin of every loop | at least 45 deg | 52.8 deg (A, rect's replica loop) | fast | met at the five corners |
+| calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 (A) | Icarus | met |
+| OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns (A) | | met |
+| drawn core: DRC, LVS, extraction | clean | clean (A) | bpcell, trimdac | met |
+| bias IE over corners and crossings | within 3 % | 0.24 % (A) | fast | met |
+| output with no input | at most 0.25 uA | 0.43 uA fs (B), 0.36 fast (A) | fs, fast | **missed** |
 
-The verdict of that run was SIGNOFF FAIL, before its two missed rows were entered in signoff/pending.
-`.ci/run` on a clean clone of commit e50550b (the same design, with the pending list) gave the same
-figures and SIGNOFF OPEN in 11 minutes on 8 cores. Only **SIGNOFF PASS** is signed off.
+Run A took 73 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN for
+both configurations, but its pending list then held rows written before the run, whose reasons named
+the undrawn blocks rather than the misses; signoff skipped its check for pending rows that cover nothing,
+because model_agreement's bench timed out. signoff/pending was rewritten from run A's report and run
+B's figures afterwards; the whole sign-off was not run on it. Only **SIGNOFF PASS** is signed off.
 
 ## Commands
 
@@ -53,6 +59,7 @@ figures and SIGNOFF OPEN in 11 minutes on 8 cores. Only **SIGNOFF PASS** is sign
                     # (signoff run signoff/scrpwl.toml and signoff/scrpwl_core.toml), pending list first
     make layout     # the drawn core, bpcell and trimdac, from layout/*.tcl into build/layout (Magic)
     make crossings  # the short benches at sf 1.98 V -40 C and fs 1.62 V 85 C (outside CI): doc/crossings.md
+                    # (not run on this revision: doc/crossings.md is not written yet)
 
 All do their own set-up on a fresh machine (`make setup`: Debian's python3-venv and patch if missing,
 a virtual environment in build/venv with numpy from PyPI, the xschem netlists, the co-simulation image
@@ -63,8 +70,9 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 - `signoff`, the sign-off command of this machine (`signoff help`): the project's sign-off. Its last
   line is the verdict; only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the
   pending list.
-- ngspice 45 with d_cosim and Icarus Verilog (ivlng), xschem, Icarus Verilog, OpenROAD with its flow in
-  $FLOW_HOME, the sky130A kit in $PDK_ROOT, Python 3 with numpy (made by `make setup`).
+- ngspice 45 with d_cosim and Icarus Verilog (ivlng), xschem, Icarus Verilog, Magic, Netgen, KLayout,
+  OpenROAD with its flow in $FLOW_HOME, the sky130A kit in $PDK_ROOT, Python 3 with numpy (made by
+  `make setup`).
 
 ## Repository
 
@@ -83,6 +91,5 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 
 ## Open
 
-signoff/pending lists what is not met or not built, each with its reason; `make test` prints it first.
-Not built yet: the drawn breakpoint cell and trim DAC (Magic Tcl layout, extraction, the sign row on
-the extracted cell). A later revision adds a sixth breakpoint for 80 dB of range.
+signoff/pending lists every row that is not met, each with its figure, its reason and what was tried;
+`make test` prints it first. A sixth breakpoint for 80 dB of range is a later revision.
