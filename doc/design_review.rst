@@ -11,8 +11,8 @@ of its limit, *low* a margin or a reading.
 
 Runs named in the result column: **[A]** the sign-off run of commit 0760a0b (``.ci/run`` on a clean
 clone, this machine, 2026-12-25: ``signoff run signoff/scrpwl.toml`` and ``signoff/scrpwl_core.toml``,
-bpcell and trimdac extracted, the other blocks from their schematics); **[B]** the sine and headroom
-benches re-run (``signoff sim``, one corner each) after rect's wide p follower of [A] was reverted. The
+bpcell and trimdac extracted, the other blocks from their schematics); **[B]** the sine, headroom, start-up and
+loop benches re-run (``signoff sim``, one corner each) after rect's wide p follower of [A] was reverted. The
 whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pending.
 
 .. list-table::
@@ -90,7 +90,7 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - high
      - gain stages drive the p gate to near either rail; rule becomes DC loop gain at least 20 dB
      - rows rect_loop_gain_pos and rect_loop_gain_neg at slow and sf (loop bench)
-     - rect_loop_gain_pos 22 dB at sf with the wide p follower [A]; reverted for R8: about 3 dB at sf, missed (pending)
+     - rect_loop_gain_pos 22 dB at sf with the wide p follower [A]; reverted for R8: 2.76 dB at sf [B], missed (pending)
    * - R12
      - copy gains at slow far outside the 1 % budget
      - medium
@@ -162,7 +162,7 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - medium
      - replicas RN, RP at their followers' drain levels; two gain stages, one a gate, with a zero each, in place of the MIM from GP to GN
      - loop bench replica case (loop_stability); rect_idle
-     - replica loop's margin within pm_rect_deg: 52.8 (fast) to 58.5 deg (fs) [A]; rect_idle see R9
+     - replica loop's margin within pm_rect_deg: 52.8 (fast) to 58.5 deg (fs) [A], 47.95 deg at sf after the revert [B]; rect_idle see R9
    * - F9
      - copies' channel-length modulation not matched to D
      - low

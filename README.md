@@ -22,7 +22,7 @@ design is described in doc/design.md.
 
 Run **A**: `.ci/run` on a clean clone of commit 0760a0b, 2026-12-25, this machine (both sign-off
 configurations; bpcell and trimdac drawn and extracted, the other blocks from their schematics with
-estimated wiring and wells). Run **B**: the sine and headroom benches re-run after rect's wide p
+estimated wiring and wells). Run **B**: the sine, headroom, start-up and loop benches re-run after rect's wide p
 follower of run A was reverted (it lost the 250 kHz sine); the whole sign-off was not re-run after it.
 Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V, 85 C), sf (1.62 V, -40 C),
 fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables: build/signoff/NAME/spec/table.md.
@@ -39,7 +39,7 @@ fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables: build/signoff/NAM
 | quiescent current after trim | at most 180 uA | 43.3 uA (A) | tt | met |
 | main function: best-fit zero | 49.5 to 70 nA | 60.5 nA (A) | tt | met |
 | slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.282 fast, 0.279 fs (A) | fast, fs | **missed** |
-| phase margin of every loop | at least 45 deg | 52.8 deg (A, rect's replica loop) | fast | met at the five corners |
+| phase margin of every loop | at least 45 deg | 52.8 deg (A); 47.95 deg at sf and 51.9 deg at ff 1.62 V 85 C after the revert (B) | fast (A), sf (B) | met |
 | calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 (A) | Icarus | met |
 | OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns (A) | | met |
 | drawn core: DRC, LVS, extraction | clean | clean (A) | bpcell, trimdac | met |
