@@ -46,9 +46,10 @@ lappend rows [list n [concat {{nfet_01v8 3 4 VSS vi VSS}} [lrepeat 4 {nfet_01v8 
     {nfet_01v8 0.42 0.5 VSS XIN VO}} [lrepeat 3 {nfet_01v8_lvt 4 0.35 XIN RG RG}] {{nfet_01v8_lvt 0.6 0.35 XIN VO ND}}]]
 # p follower in its own n-well on VO (its gate), under the n follower
 lappend rows [list x {{pfet_01v8_lvt 2 0.35 XIN VO VSS}}]
-# E_c mirror, all L 16 on EIN: ME0 (diode) and MX (trip copy) crossed at the centre with two dummies, one W 2
-# device each like the eight w units MA round them (W 1 halves put MA's copy 15 % high: narrow-width V_T), the replica's stacks at the ends (MEF to PR, MEG to XIN: their upper
-# halves in the top row, near the sense node), short dummies
+# E_c mirror, all L 16 on EIN: ME0 (diode) and MX (trip copy) crossed at the centre with two dummies, one
+# W 2 device each like the eight w units MA round them (W 1 halves put MA's copy 15 % high: narrow-width
+# V_T), the replica's stacks at the ends (MEF to PR, MEG to XIN: their upper halves in the top row, near
+# the sense node), short dummies
 set nd {nfet_01v8 2 1 VSS - VSS}
 set ma {nfet_01v8 1.9775 16 VSS EIN na}
 set me {nfet_01v8 2 16 VSS EIN ne0}

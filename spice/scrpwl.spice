@@ -1,4 +1,4 @@
-* scrpwl: current-mode logarithmic RSSI detector, top level (hand-written; architecture.md, "Blocks").
+* scrpwl: current-mode logarithmic RSSI detector, top level (hand-written; blocks as in doc/design.md).
 * IF current in (100 nA to 100 uA, either sign), dB-linear current OUT sourced into a 0.6-1.2 V load.
 * Leaves (xschem, netlisted into build/xschem): bias, calsteer, rect, trimdac, bpcell, summer.
 *
