@@ -97,6 +97,16 @@ let b1=c0+21n
 let cs=3n
 dc isrc $&c0 $&b1 3n
 let sg=v(sign)
+* no bracket (SIGN high at the start, or never high): the wide sweep
+if (sg[0] > vh) + (vecmax(sg) <= vh) > 0
+  let c0=100n
+  let cs=20n
+  dc isrc 100n 1u 20n
+  let sg=v(sign)
+  if sg[0] > vh
+    let ok=0
+  end
+end
 let len=length(sg)
 let j=1
 let jt=-1
@@ -107,28 +117,6 @@ while j < len
     end
   end
   let j=j+1
-end
-if sg[0] > vh
-  let jt=-1
-end
-if jt < 0
-  let c0=100n
-  let cs=20n
-  dc isrc 100n 1u 20n
-  let sg=v(sign)
-  let len=length(sg)
-  if sg[0] > vh
-    let ok=0
-  end
-  let j=1
-  while j < len
-    if jt < 0
-      if sg[j] > vh
-        let jt=j
-      end
-    end
-    let j=j+1
-  end
 end
 let is=c0+cs*vector(length(sg))
 if jt < 0
