@@ -8,7 +8,8 @@ T {bias: master mirror from the 5 uA bench reference (IREF, sourced in from VDD)
 Every bias net is defined by the device and current that set it:
 VBN  = diode nfet_01v8 W=4 L=1 at 1.25 uA     VBNC = diode nfet_01v8 W=1 L=4 at 1.25 uA
 VBP  = diode pfet_01v8 W=4 L=1 at 1.25 uA     VBPC = diode pfet_01v8 W=1 L=6 at 1.25 uA
-IE1..IE5 = IREF/16 = 312.5 nA each, from unit mirrors cascoded on both sides (every unit drain at the same V_DS).} -400 -700 0 0 0.25 0.25 {}
+IE1..IE5 = IREF/16 = 312.5 nA each, from unit mirrors cascoded on both sides (every unit drain at the same V_DS).
+VBNC's loop (MPC from VBP, whose current passes MNAC on VBNC) also rests with no current: MSN, MSP and MSI start it.} -400 -700 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=IREF}
@@ -138,7 +139,7 @@ C {lab_pin.sym} 200 1230 0 0 {name=lw8 lab=VSS}
 C {capa.sym} 400 1200 0 0 {name=CW5 m=1 value=0.6f lvs_ignore=open}
 C {lab_pin.sym} 400 1170 0 0 {name=lw9 lab=IE5}
 C {lab_pin.sym} 400 1230 0 0 {name=lw10 lab=VSS}
-C {capa.sym} 600 1200 0 0 {name=CW6 m=1 value=22.05f lvs_ignore=open}
+C {capa.sym} 600 1200 0 0 {name=CW6 m=1 value=22.6f lvs_ignore=open}
 C {lab_pin.sym} 600 1170 0 0 {name=lw11 lab=IREF}
 C {lab_pin.sym} 600 1230 0 0 {name=lw12 lab=VSS}
 C {capa.sym} 800 1200 0 0 {name=CW7 m=1 value=2.8f lvs_ignore=open}
@@ -159,10 +160,10 @@ C {lab_pin.sym} 1600 1230 0 0 {name=lw22 lab=VSS}
 C {capa.sym} 1800 1200 0 0 {name=CW12 m=1 value=2.4f lvs_ignore=open}
 C {lab_pin.sym} 1800 1170 0 0 {name=lw23 lab=VBN}
 C {lab_pin.sym} 1800 1230 0 0 {name=lw24 lab=VSS}
-C {capa.sym} -400 1360 0 0 {name=CW13 m=1 value=15.05f lvs_ignore=open}
+C {capa.sym} -400 1360 0 0 {name=CW13 m=1 value=15.6f lvs_ignore=open}
 C {lab_pin.sym} -400 1330 0 0 {name=lw25 lab=VBNC}
 C {lab_pin.sym} -400 1390 0 0 {name=lw26 lab=VSS}
-C {capa.sym} -200 1360 0 0 {name=CW14 m=1 value=4.6f lvs_ignore=open}
+C {capa.sym} -200 1360 0 0 {name=CW14 m=1 value=5.15f lvs_ignore=open}
 C {lab_pin.sym} -200 1330 0 0 {name=lw27 lab=VBP}
 C {lab_pin.sym} -200 1390 0 0 {name=lw28 lab=VSS}
 C {capa.sym} 0 1360 0 0 {name=CW15 m=1 value=6.8f lvs_ignore=open}
@@ -183,4 +184,25 @@ C {lab_pin.sym} 800 1390 0 0 {name=lw38 lab=VSS}
 C {capa.sym} 1000 1360 0 0 {name=CW20 m=1 value=11.05f lvs_ignore=open}
 C {lab_pin.sym} 1000 1330 0 0 {name=lw39 lab=pu}
 C {lab_pin.sym} 1000 1390 0 0 {name=lw40 lab=VSS}
-T {CW1..CW20: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 980 0 0 {name=MSN W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 950 0 1 {name=l69 lab=SU}
+C {lab_pin.sym} -20 980 0 0 {name=l70 lab=IREF}
+C {lab_pin.sym} 20 1010 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 980 0 1 {name=l72 lab=VSS}
+T {MSN: 140 to 210 nA once live (drain near VDD); with the block dead IREF sits near VDD and MSN holds SU low} -40 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 980 0 0 {name=MSP W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 1 {name=l73 lab=SU}
+C {lab_pin.sym} 480 980 0 0 {name=l74 lab=VBP}
+C {lab_pin.sym} 520 950 0 1 {name=l75 lab=VDD}
+C {lab_pin.sym} 520 980 0 1 {name=l76 lab=VDD}
+T {MSP: copy of MPA, 1.25 uA once live, 6 to 9x MSN: SU within 10 mV of VDD} 460 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 980 0 0 {name=MSI W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1010 0 1 {name=l77 lab=VBNC}
+C {lab_pin.sym} 980 980 0 0 {name=l78 lab=SU}
+C {lab_pin.sym} 1020 950 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 1020 980 0 1 {name=l80 lab=VDD}
+T {MSI: start-up, feeds VBNC while SU is low, until MNAC and MNRC conduct; off once live (V_SG under 10 mV)} 960 1030 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1360 0 0 {name=CW21 m=1 value=1.85f lvs_ignore=open}
+C {lab_pin.sym} 1200 1330 0 0 {name=lw41 lab=SU}
+C {lab_pin.sym} 1200 1390 0 0 {name=lw42 lab=VSS}
+T {CW1..CW21: estimated wiring, 0.3 fF a terminal + 0.05 fF/um of route (5 um a terminal + the widest device); dropped by the lvs netlist} -400 1100 0 0 0.2 0.2 {}

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import sys
 import tempfile
@@ -9,6 +7,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
 import powerup_post  # noqa: E402
+
+import postrun  # noqa: E402
 
 DC = 6e-6
 
@@ -28,18 +28,7 @@ def write(run, fast=(DC, DC), slow=DC, dc=DC, fast_end=130.4e-6, columns=4):
 
 
 def figures(run):
-    old = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = run
-    buf = io.StringIO()
-    try:
-        with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
-            powerup_post.main()
-    finally:
-        if old is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = old
-    return dict((l.split(" = ")[0], float(l.split(" = ")[1])) for l in buf.getvalue().splitlines())
+    return postrun.figures(powerup_post.main, run)
 
 
 class PowerUp(unittest.TestCase):

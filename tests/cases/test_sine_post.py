@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import sys
 import tempfile
@@ -9,6 +7,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "benches"))
 import sine_post  # noqa: E402
+
+import postrun  # noqa: E402
 
 IAMP = 30e-6
 
@@ -29,18 +29,7 @@ def write(run, offset, columns=4, span=1.0):
 
 
 def figures(run):
-    old = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = run
-    buf = io.StringIO()
-    try:
-        with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
-            sine_post.main()
-    finally:
-        if old is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = old
-    return dict((l.split(" = ")[0], float(l.split(" = ")[1])) for l in buf.getvalue().splitlines() if " = " in l)
+    return postrun.figures(sine_post.main, run)
 
 
 class SineAverage(unittest.TestCase):

@@ -96,6 +96,12 @@ IE1..IE5 within +/-3 % over corners (the first cut moved -7.2 %/+5.6 %): every u
 cascoded on both sides (W 1 L 1 unit cascodes), and VBPC's diode is W 1 L 6, sized for slow
 (notes/bias-ie-cascodes.md). rect's I_G comes from VBP (0.42/2), no new pins.
 
+VBNC comes from MPC, a copy of VBP, whose current passes the cascode MNAC on VBNC: the block also rests
+with no current. A start-up senses that state: MSN (gate IREF, which a source that stops at VDD leaves
+near VDD while the block is dead) pulls SU low, and MSI (pfet, gate SU) feeds VBNC until MNAC and MNRC
+conduct; then MSP, a copy of MPA, holds SU within 10 mV of VDD and MSI is off (under 1 fA), so it adds
+no loop to the live block (notes/bias-startup.md).
+
 ### As built
 
 | part | written above | as built (xschem/rect.sch, xschem/bpcell.sch) | why (notes/) |
@@ -125,6 +131,7 @@ cascoded on both sides (W 1 L 1 unit cascodes), and VBPC's diode is W 1 L 6, siz
 | SIGN trip against Y's knee | sign | project row, within 0.1 dB |
 | power-up to a live rect (XC1 at 300 nA in), and its time | startup | project rows, every corner |
 | IE1..IE5 against IREF/16 | bias | project row, within 3 %, every corner |
+| the whole circuit from 0.1 us and 200 us ramps and after 10 us off, IREF from a source that stops at VDD: output at 1 uA against its DC solution | powerup | project rows, within 0.375 uA, every corner, tt and ff at -40 C, ss 1.8 V 27 C |
 | each of the rows above at ff 1.62 V 85 C, ff 1.98 V -40 C, ss 1.98 V 85 C | the same | project rows (names end in the crossing) |
 
 ## Estimated wiring and wells (blocks not drawn)
