@@ -170,3 +170,9 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - rect_copy rows (headroom)
      - rect_copy rows (R12)
 
+   * - P1
+     - bias rests with no current from power-up when IREF's source stops at VDD (slow, sf, -40 C)
+     - high
+     - start-up MSN, MSP, MSI on VBNC (notes/bias-startup.md)
+     - powerup rows; fault no_startup
+     - met, at most 0.010 uA (sign-off run of b495ee7)

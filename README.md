@@ -20,37 +20,36 @@ design is described in doc/design.md.
 
 ## Results
 
-Run **A**: `.ci/run` on a clean clone of commit 0760a0b, 2026-12-25, this machine (both sign-off
+Run **C**: `.ci/run` on a clean clone of commit b495ee7, 2026-12-26, this machine (both sign-off
 configurations; bpcell and trimdac drawn and extracted, the other blocks from their schematics with
-estimated wiring and wells). Run **B**: the sine, headroom, start-up and loop benches re-run after rect's wide p
-follower of run A was reverted (it lost the 250 kHz sine); the whole sign-off was not re-run after it.
-Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V, 85 C), sf (1.62 V, -40 C),
-fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables: build/signoff/NAME/spec/table.md.
+estimated wiring and wells). Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V,
+85 C), sf (1.62 V, -40 C), fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables:
+build/signoff/NAME/spec/table.md.
 
-| row | limit | worst figure (run) | where | status |
+| row | limit | worst figure (run C) | where | status |
 |---|---|---|---|---|
-| law conformance after trim | at most 1.5 dB | 2.59 dB (A); 0.91 tt, 1.01 slow, 1.03 sf, 1.47 fast | fs | **missed** |
-| breakpoint location after trim, samples | at most 0.5 dB | 1.34 dB (A) | tt sample 1, cell 5 | **missed** |
-| breakpoint location after trim, corners | at most 0.5 dB | 1.43 dB at fast, cell 1; fs unread (A); 0.22 to 0.29 elsewhere | fast, fs | **missed** |
-| half-wave symmetry at +/-1 uA | at most 4 % | 1.21 % of 30 samples; 0.87 % at fs (A) | | met |
-| 250 kHz sine, 300 nA peak | at most 1 dB | 6.5 to 7.7 dB (A); 0.44 dB at tt (B) | every corner (A) | **missed** (A) |
-| 250 kHz sine, 30 uA peak | at most 1 dB | 0.25 dB (A) | fast | met |
-| sign of +/-10 nA resolved, drawn cell | at most 1 us | 1.99 us (-40 C), 2.36 us (85 C) (A) | slow | **missed** |
-| quiescent current after trim | at most 180 uA | 43.3 uA (A) | tt | met |
-| main function: best-fit zero | 49.5 to 70 nA | 60.5 nA (A) | tt | met |
-| slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.282 fast, 0.279 fs (A) | fast, fs | **missed** |
-| phase margin of every loop | at least 45 deg | 52.8 deg (A); 47.95 deg at sf and 51.9 deg at ff 1.62 V 85 C after the revert (B) | fast (A), sf (B) | met |
-| calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 (A) | Icarus | met |
-| OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns (A) | | met |
-| drawn core: DRC, LVS, extraction | clean | clean (A) | bpcell, trimdac | met |
-| bias IE over corners and crossings | within 3 % | 0.24 % (A) | fast | met |
-| output with no input | at most 0.25 uA | 0.43 uA fs (B), 0.36 fast (A) | fs, fast | **missed** |
+| law conformance after trim | at most 1.5 dB | 2.57 dB; 0.89 tt, 0.96 slow, 1.43 fast, 1.16 sf | fs | **missed** |
+| breakpoint location after trim, samples | at most 0.5 dB | 0.71 dB; 0.22 to 0.53 on the other nine | tt sample 9 | **missed** |
+| breakpoint location after trim, corners | at most 0.5 dB | 1.43 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.38 elsewhere | fast, fs | **missed** |
+| half-wave symmetry at +/-1 uA | at most 4 % | 0.85 % of 30 samples; 0.95 % at fs | | met |
+| 250 kHz sine, 300 nA peak | at most 1 dB | 6.24 dB fs, 5.06 dB fast; 0.23 to 0.86 dB elsewhere | fs, fast | **missed** |
+| 250 kHz sine, 30 uA peak | at most 1 dB | 0.33 dB | tt | met |
+| sign of +/-10 nA resolved, drawn cell | at most 1 us | 1.83 us (-40 C), 2.15 us (85 C) | slow | **missed** |
+| quiescent current after trim | at most 180 uA | 43.97 uA | tt | met |
+| main function: best-fit zero | 49.5 to 70 nA | 61.1 nA | tt | met |
+| slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.281 fast, 0.279 fs; 0.234 to 0.266 elsewhere | fast, fs | **missed** |
+| phase margin of every loop | at least 45 deg | 46.1 deg; 47.9 deg at ff 1.98 V -40 C | slow | met |
+| calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 | Icarus | met |
+| OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns | | met |
+| drawn core: DRC, LVS, extraction | clean | clean | bpcell, trimdac | met |
+| bias IE over corners and crossings | within 3 % | 0.24 % | fast | met |
+| output with no input | at most 0.25 uA | 0.43 uA fs, 0.32 fast, 0.251 at ff 1.62 V 85 C | fs, fast | **missed** |
+| output after power-up, IREF's source stopping at VDD, against the DC solution | at most 0.375 uA | 0.010 uA | tt -40 C | met |
+| model against transistors | within 0.3 dB | not measured: the model bench timed out at 10 min | tt | **open** |
 
-Run A took 73 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN for
-both configurations, but its pending list then held rows written before the run, whose reasons named
-the undrawn blocks rather than the misses; signoff skipped its check for pending rows that cover nothing,
-because model_agreement's bench timed out. signoff/pending was rewritten from run A's report and run
-B's figures afterwards; the whole sign-off was not run on it. Only **SIGNOFF PASS** is signed off.
+Run C took 99 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN for
+both configurations: every row that failed stands in signoff/pending. Only **SIGNOFF PASS** is signed
+off.
 
 ## Commands
 
@@ -80,7 +79,7 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 |---|---|
 | xschem/ | the leaf cells, one block a schematic: bias, calsteer, rect, trimdac, bpcell, summer |
 | spice/scrpwl.spice | the top level, by hand |
-| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, bias, headroom, loop, start-up; the model's decks; crossings.py |
+| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, bias, headroom, loop, start-up, power-up; the model's decks; crossings.py |
 | rtl/ | cal_ctrl.sv (the SAR), its d_cosim wrapper and its self-checking bench |
 | layout/ | bpcell.tcl and trimdac.tcl (Magic), cal_ctrl/ (the OpenROAD flow configuration of cal_ctrl) |
 | model/ | the Python model (law from block figures, trim steps, output noise) and its command bench |
