@@ -20,3 +20,6 @@ the rows' cases (tt, slow, fast, sf, fs; tt and ff at -40 C; ss 1.8 V 27 C; ff 1
 85 C), and at most 34 nA (sf 1.98 V -40 C, after 10 us off) on every process corner crossed with 1.62
 and 1.98 V and -40 and 85 C (20 runs, outside CI). The fault no_startup (MSI's gate on VDD) is the
 bench's guard.
+With cal_ctrl co-simulated at slow (the chip bench with that IREF source and reset released 5 us after
+a 10 us ramp; signoff sim, a scratch copy of the deck) calibration ended at 293 us with codes 14 12 9 7
+6 and the law after trim read 0.94 dB (the sign-off run of b495ee7 at slow: 14 12 10 7 6, 0.96 dB).
