@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/scrpwl.toml"
 CASES = [("sf, 1.98 V, -40 C", ["--corner", "sf", "--at", "vdd=1.98"]),
          ("fs, 1.62 V, 85 C", ["--corner", "fs", "--at", "vdd=1.62"])]
-BENCHES = ["headroom", "loop", "sign", "bias", "startup", "powerup", "symmetry", "sine"]
+BENCHES = ["headroom", "loop", "sign", "bias", "startup", "powerup", "ifpin", "symmetry", "sine"]
 
 
 def parse_table(text, bench):
