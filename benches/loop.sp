@@ -3,7 +3,8 @@
 * signoff supplies the models, .param vdd and vload, the temperature and the cell netlists.
 * Each loop is opened for AC only and kept closed at DC: copies of the circuit at the same operating point, each
 * rect among its real neighbours (bias block from its own IREF, breakpoint cells on XC1..XC5 with E_c from the bias
-* block's IE outputs, the summer on XLIN), the input an ideal current with 100 Mohm || 0.5 pF to VDD/2.
+* block's IE outputs, the summer on XLIN, calsteer with no SEL set and the references off), the input an ideal
+* current into IF with 100 Mohm || 0.5 pF to VDD/2.
 *   main loop, two paths: XA forces IN (1 V through 1 F) -> a_p = v(GP)/v(IN), a_n = v(GN)/v(IN);
 *     XB forces GP (GN held for AC) -> b_p = v(IN)/v(GP); XE forces GN (GP held) -> b_n = v(IN)/v(GN);
 *     T = -(a_p b_p + a_n b_n)
@@ -25,9 +26,10 @@ VMID mid 0 {vdd/2}
 .subckt rch vdd in mid ix=0
 Iref vdd iref 5u
 xb vdd 0 iref vbn vbnc vbp vbpc ie1 ie2 ie3 ie4 ie5 bias
-IX 0 in {ix}
-RX in mid 100Meg
-CX in mid 0.5p
+IX 0 if {ix}
+RX if mid 100Meg
+CX if mid 0.5p
+xst vdd 0 if in mid mid mid mid mid 0 0 0 0 0 mid calsteer
 X1 vdd 0 in xc1 xc2 xc3 xc4 xc5 sum vbn vbnc vbp vbpc rect
 xc1 vdd 0 xc1 ie1 sum s1 vbn vbnc vbp vbpc bpcell
 xc2 vdd 0 xc2 ie2 sum s2 vbn vbnc vbp vbpc bpcell

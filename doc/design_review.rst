@@ -176,3 +176,9 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - start-up MSN, MSP, MSI on VBNC (notes/bias-startup.md)
      - powerup rows; fault no_startup
      - met, at most 0.010 uA (sign-off run of b495ee7)
+   * - P2
+     - IF pin above VDD at +100 uA at slow, R5's at 31.6 uA: calsteer's switches near threshold mid-supply
+     - high
+     - LVT switches sized by current (notes/calsteer-if-switch.md)
+     - ifpin rows; fault narrow_if_switch
+     - met, pins 0.44 V or more inside the rails (signoff sim, slow)

@@ -6,9 +6,9 @@ S {}
 E {}
 T {calsteer: the IF pin goes to IN while no SEL is set and to DUMP while any is (break-before-make:
 a cross-coupled NOR pair with two-inverter delays never lets both switches be on); each bench reference
-R_k goes to IN while SEL_k is set, else to DUMP. Switches are minimum transmission gates: IN and DUMP sit
-near the same voltage, so an off switch sees almost no V_DS and leaks far under 1 nA; their small
-junctions keep the sense node light. Each SEL input is received by an inverter.} -400 -760 0 0 0.25 0.25 {}
+R_k goes to IN while SEL_k is set, else to DUMP. Switches are LVT transmission gates sized by their
+current (IF 100 uA, R_k 316 nA to 31.6 uA); an off switch's gates sit 0.4 V or more past its channel,
+so the IF pair leaks 1.5 pA at fast with 0.5 V across it. Each SEL input is received by an inverter.} -400 -760 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=IF}
@@ -46,28 +46,48 @@ C {lab_pin.sym} 180 0 0 0 {name=l13 lab=SB5,SB4,SB3,SB2,SB1}
 C {lab_pin.sym} 220 -30 0 1 {name=l14 lab=S5,S4,S3,S2,S1}
 C {lab_pin.sym} 220 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l16 lab=VSS}
-T {R_k to IN: transmission gate on while S_k is high; W=0.42 L=0.15 each side: the least junction on IN} 360 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN3[5:1] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 0 0 0 {name=l17 lab=S5,S4,S3,S2,S1}
-C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=R5,R4,R3,R2,R1}
-C {lab_pin.sym} 420 30 0 1 {name=l19 lab=IN}
+T {R_k to IN while S_k is high. Every steering switch is LVT: at slow a standard pair at mid-rail sits near threshold and drops 0.8 V at 31.6 uA. W for 25 uA/um or less: R5 1.5 um, R1..R4 minimum} 360 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN3[4:1] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l17 lab=S4,S3,S2,S1}
+C {lab_pin.sym} 420 -30 0 1 {name=l18 lab=IN}
+C {lab_pin.sym} 420 30 0 1 {name=l19 lab=R4,R3,R2,R1}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP3[5:1] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -200 0 0 {name=l21 lab=SB5,SB4,SB3,SB2,SB1}
-C {lab_pin.sym} 420 -230 0 1 {name=l22 lab=R5,R4,R3,R2,R1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MN3[5] W=1.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 100 0 0 {name=l81 lab=S5}
+C {lab_pin.sym} 420 70 0 1 {name=l82 lab=IN}
+C {lab_pin.sym} 420 130 0 1 {name=l83 lab=R5}
+C {lab_pin.sym} 420 100 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP3[4:1] W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l21 lab=SB4,SB3,SB2,SB1}
+C {lab_pin.sym} 420 -230 0 1 {name=l22 lab=R4,R3,R2,R1}
 C {lab_pin.sym} 420 -170 0 1 {name=l23 lab=IN}
 C {lab_pin.sym} 420 -200 0 1 {name=l24 lab=VDD}
-T {R_k to DUMP: transmission gate on while S_k is low} 560 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN4[5:1] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l25 lab=SB5,SB4,SB3,SB2,SB1}
-C {lab_pin.sym} 620 -30 0 1 {name=l26 lab=R5,R4,R3,R2,R1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=MP3[5] W=1.5 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 -300 0 0 {name=l85 lab=SB5}
+C {lab_pin.sym} 420 -330 0 1 {name=l86 lab=R5}
+C {lab_pin.sym} 420 -270 0 1 {name=l87 lab=IN}
+C {lab_pin.sym} 420 -300 0 1 {name=l88 lab=VDD}
+T {R_k to DUMP while S_k is low: as to IN, so the pin holds its voltage when SEL_k changes} 560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN4[4:1] W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l25 lab=SB4,SB3,SB2,SB1}
+C {lab_pin.sym} 620 -30 0 1 {name=l26 lab=R4,R3,R2,R1}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=DUMP}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP4[5:1] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -200 0 0 {name=l29 lab=S5,S4,S3,S2,S1}
-C {lab_pin.sym} 620 -230 0 1 {name=l30 lab=R5,R4,R3,R2,R1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MN4[5] W=1.5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 100 0 0 {name=l89 lab=SB5}
+C {lab_pin.sym} 620 70 0 1 {name=l90 lab=R5}
+C {lab_pin.sym} 620 130 0 1 {name=l91 lab=DUMP}
+C {lab_pin.sym} 620 100 0 1 {name=l92 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MP4[4:1] W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -200 0 0 {name=l29 lab=S4,S3,S2,S1}
+C {lab_pin.sym} 620 -230 0 1 {name=l30 lab=R4,R3,R2,R1}
 C {lab_pin.sym} 620 -170 0 1 {name=l31 lab=DUMP}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP4[5] W=1.5 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 580 -300 0 0 {name=l93 lab=S5}
+C {lab_pin.sym} 620 -330 0 1 {name=l94 lab=R5}
+C {lab_pin.sym} 620 -270 0 1 {name=l95 lab=DUMP}
+C {lab_pin.sym} 620 -300 0 1 {name=l96 lab=VDD}
 T {ANYB = NOR(SEL1..5): five series PMOS (W=2 to keep the stack's drive near one inverter's), five parallel NMOS} 760 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MP5[5:1] W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l33 lab=S5,S4,S3,S2,S1}
@@ -123,13 +143,13 @@ C {lab_pin.sym} 1580 0 0 0 {name=l69 lab=EA,EAB,EB,EBB}
 C {lab_pin.sym} 1620 -30 0 1 {name=l70 lab=EAB,EAD,EBB,EBD}
 C {lab_pin.sym} 1620 30 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l72 lab=VSS}
-T {IF switches: to IN while EA, to DUMP while EB; W=1 L=0.15 each side for 100 uA of IF with small drop} 1760 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN10[1:0] W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {IF switches: to IN while EA, to DUMP while EB; LVT W=4 each side for 100 uA (pin 0.35 V from IN at slow), two fingers with IN or DUMP on the shared drain} 1760 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=MN10[1:0] W=4 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l73 lab=EA,EB}
-C {lab_pin.sym} 1820 -30 0 1 {name=l74 lab=IF}
-C {lab_pin.sym} 1820 30 0 1 {name=l75 lab=IN,DUMP}
+C {lab_pin.sym} 1820 -30 0 1 {name=l74 lab=IN,DUMP}
+C {lab_pin.sym} 1820 30 0 1 {name=l75 lab=IF}
 C {lab_pin.sym} 1820 0 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MP10[1:0] W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MP10[1:0] W=4 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 -200 0 0 {name=l77 lab=EAB,EBB}
 C {lab_pin.sym} 1820 -230 0 1 {name=l78 lab=IF}
 C {lab_pin.sym} 1820 -170 0 1 {name=l79 lab=IN,DUMP}
@@ -140,31 +160,31 @@ C {lab_pin.sym} -400 450 0 0 {name=lw2 sig_type=std_logic lab=VSS}
 C {capa.sym} -200 420 0 0 {name=CW2 m=1 value=5.6f lvs_ignore=open}
 C {lab_pin.sym} -200 390 0 0 {name=lw3 sig_type=std_logic lab=ANYB}
 C {lab_pin.sym} -200 450 0 0 {name=lw4 sig_type=std_logic lab=VSS}
-C {capa.sym} 0 420 0 0 {name=CW3 m=1 value=6.65f lvs_ignore=open}
+C {capa.sym} 0 420 0 0 {name=CW3 m=1 value=6.8f lvs_ignore=open}
 C {lab_pin.sym} 0 390 0 0 {name=lw5 sig_type=std_logic lab=DUMP}
 C {lab_pin.sym} 0 450 0 0 {name=lw6 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 420 0 0 {name=CW4 m=1 value=3.35f lvs_ignore=open}
+C {capa.sym} 200 420 0 0 {name=CW4 m=1 value=3.5f lvs_ignore=open}
 C {lab_pin.sym} 200 390 0 0 {name=lw7 sig_type=std_logic lab=EA}
 C {lab_pin.sym} 200 450 0 0 {name=lw8 sig_type=std_logic lab=VSS}
-C {capa.sym} 400 420 0 0 {name=CW5 m=1 value=2.8f lvs_ignore=open}
+C {capa.sym} 400 420 0 0 {name=CW5 m=1 value=2.95f lvs_ignore=open}
 C {lab_pin.sym} 400 390 0 0 {name=lw9 sig_type=std_logic lab=EAB}
 C {lab_pin.sym} 400 450 0 0 {name=lw10 sig_type=std_logic lab=VSS}
 C {capa.sym} 600 420 0 0 {name=CW6 m=1 value=2.25f lvs_ignore=open}
 C {lab_pin.sym} 600 390 0 0 {name=lw11 sig_type=std_logic lab=EAD}
 C {lab_pin.sym} 600 450 0 0 {name=lw12 sig_type=std_logic lab=VSS}
-C {capa.sym} 800 420 0 0 {name=CW7 m=1 value=3.35f lvs_ignore=open}
+C {capa.sym} 800 420 0 0 {name=CW7 m=1 value=3.5f lvs_ignore=open}
 C {lab_pin.sym} 800 390 0 0 {name=lw13 sig_type=std_logic lab=EB}
 C {lab_pin.sym} 800 450 0 0 {name=lw14 sig_type=std_logic lab=VSS}
-C {capa.sym} 1000 420 0 0 {name=CW8 m=1 value=2.8f lvs_ignore=open}
+C {capa.sym} 1000 420 0 0 {name=CW8 m=1 value=2.95f lvs_ignore=open}
 C {lab_pin.sym} 1000 390 0 0 {name=lw15 sig_type=std_logic lab=EBB}
 C {lab_pin.sym} 1000 450 0 0 {name=lw16 sig_type=std_logic lab=VSS}
 C {capa.sym} 1200 420 0 0 {name=CW9 m=1 value=2.25f lvs_ignore=open}
 C {lab_pin.sym} 1200 390 0 0 {name=lw17 sig_type=std_logic lab=EBD}
 C {lab_pin.sym} 1200 450 0 0 {name=lw18 sig_type=std_logic lab=VSS}
-C {capa.sym} 1400 420 0 0 {name=CW10 m=1 value=2.25f lvs_ignore=open}
+C {capa.sym} 1400 420 0 0 {name=CW10 m=1 value=2.4f lvs_ignore=open}
 C {lab_pin.sym} 1400 390 0 0 {name=lw19 sig_type=std_logic lab=IF}
 C {lab_pin.sym} 1400 450 0 0 {name=lw20 sig_type=std_logic lab=VSS}
-C {capa.sym} 1600 420 0 0 {name=CW11 m=1 value=6.65f lvs_ignore=open}
+C {capa.sym} 1600 420 0 0 {name=CW11 m=1 value=6.8f lvs_ignore=open}
 C {lab_pin.sym} 1600 390 0 0 {name=lw21 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1600 450 0 0 {name=lw22 sig_type=std_logic lab=VSS}
 C {capa.sym} 1800 420 0 0 {name=CW12 m=1 value=2.22f lvs_ignore=open}
@@ -179,7 +199,7 @@ C {lab_pin.sym} -200 610 0 0 {name=lw28 sig_type=std_logic lab=VSS}
 C {capa.sym} 0 580 0 0 {name=CW15 m=1 value=2.22f lvs_ignore=open}
 C {lab_pin.sym} 0 550 0 0 {name=lw29 sig_type=std_logic lab=R4}
 C {lab_pin.sym} 0 610 0 0 {name=lw30 sig_type=std_logic lab=VSS}
-C {capa.sym} 200 580 0 0 {name=CW16 m=1 value=2.22f lvs_ignore=open}
+C {capa.sym} 200 580 0 0 {name=CW16 m=1 value=2.27f lvs_ignore=open}
 C {lab_pin.sym} 200 550 0 0 {name=lw31 sig_type=std_logic lab=R5}
 C {lab_pin.sym} 200 610 0 0 {name=lw32 sig_type=std_logic lab=VSS}
 C {capa.sym} 400 580 0 0 {name=CW17 m=1 value=3.4f lvs_ignore=open}

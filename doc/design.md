@@ -102,6 +102,13 @@ near VDD while the block is dead) pulls SU low, and MSI (pfet, gate SU) feeds VB
 conduct; then MSP, a copy of MPA, holds SU within 10 mV of VDD and MSI is off (under 1 fA), so it adds
 no loop to the live block (notes/bias-startup.md).
 
+### calsteer
+
+Every steering switch is an LVT transmission gate (pfet L 0.35, nfet L 0.15) sized to at most 25 uA/um
+of its current: IF W 4, R5 W 1.5, R1..R4 W 0.42, the DUMP side as the IN side, two fingers with IN or
+DUMP on the shared drain. The pins sit near mid-supply, where a standard-V_T pair is near threshold at
+slow (notes/calsteer-if-switch.md).
+
 ### As built
 
 | part | written above | as built (xschem/rect.sch, xschem/bpcell.sch) | why (notes/) |
@@ -126,12 +133,13 @@ no loop to the live block (notes/bias-startup.md).
 | output with no input | headroom | project row, at most 0.25 uA, every corner |
 | copy errors at 100 nA, 1 uA, 100 uA | headroom | project row, at most 25 nA output-referred |
 | DC loop gain at +/-100 uA | loop | project row, at least 20 dB at slow and sf |
-| phase margin of the main loop (+/-100 nA, +/-100 uA) and of the replica loop | loop | loop_stability |
+| phase margin of the main loop (+/-100 nA, +/-100 uA) and of the replica loop, IF through calsteer | loop | loop_stability |
 | main loop crossover at 100 nA; phase margin at x = 0 | loop | printed |
 | SIGN trip against Y's knee | sign | project row, within 0.1 dB |
 | power-up to a live rect (XC1 at 300 nA in), and its time | startup | project rows, every corner |
 | IE1..IE5 against IREF/16 | bias | project row, within 3 %, every corner |
 | the whole circuit from 0.1 us and 200 us ramps and after 10 us off, IREF from a source that stops at VDD: output at 1 uA against its DC solution | powerup | project rows, within 0.375 uA, every corner, tt and ff at -40 C, ss 1.8 V 27 C |
+| +/-100 uA into IF and each reference's full current into R_k from sources on the supply whose current falls to zero over the last 0.2 V: their shortfall; the pins' voltages from ideal sources | ifpin | project rows, within 0.1 dB, every corner |
 | each of the rows above at ff 1.62 V 85 C, ff 1.98 V -40 C, ss 1.98 V 85 C | the same | project rows (names end in the crossing) |
 
 ## Estimated wiring and wells (blocks not drawn)
