@@ -181,4 +181,4 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - high
      - LVT switches sized by current (notes/calsteer-if-switch.md)
      - ifpin rows; fault narrow_if_switch
-     - met, pins 0.44 V or more inside the rails (signoff sim, slow)
+     - met, pins 0.44 V or more inside the rails, at slow (sign-off run of 51bff12)

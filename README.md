@@ -20,36 +20,37 @@ design is described in doc/design.md.
 
 ## Results
 
-Run **C**: `.ci/run` on a clean clone of commit b495ee7, 2026-12-26, this machine (both sign-off
+Run **D**: `.ci/run` on a clean clone of commit 51bff12, 2026-12-26, this machine (both sign-off
 configurations; bpcell and trimdac drawn and extracted, the other blocks from their schematics with
 estimated wiring and wells). Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V,
 85 C), sf (1.62 V, -40 C), fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables:
 build/signoff/NAME/spec/table.md.
 
-| row | limit | worst figure (run C) | where | status |
+| row | limit | worst figure (run D) | where | status |
 |---|---|---|---|---|
-| law conformance after trim | at most 1.5 dB | 2.57 dB; 0.89 tt, 0.96 slow, 1.43 fast, 1.16 sf | fs | **missed** |
-| breakpoint location after trim, samples | at most 0.5 dB | 0.71 dB; 0.22 to 0.53 on the other nine | tt sample 9 | **missed** |
-| breakpoint location after trim, corners | at most 0.5 dB | 1.43 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.38 elsewhere | fast, fs | **missed** |
-| half-wave symmetry at +/-1 uA | at most 4 % | 0.85 % of 30 samples; 0.95 % at fs | | met |
-| 250 kHz sine, 300 nA peak | at most 1 dB | 6.24 dB fs, 5.06 dB fast; 0.23 to 0.86 dB elsewhere | fs, fast | **missed** |
-| 250 kHz sine, 30 uA peak | at most 1 dB | 0.33 dB | tt | met |
+| law conformance after trim | at most 1.5 dB | 2.56 dB; 0.89 tt, 0.95 slow, 1.44 fast, 1.06 sf | fs | **missed** |
+| breakpoint location after trim, samples | at most 0.5 dB | 0.70 dB; 0.24 to 0.62 on the other nine | tt sample 7 | **missed** |
+| breakpoint location after trim, corners | at most 0.5 dB | 1.44 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.26 elsewhere | fast, fs | **missed** |
+| half-wave symmetry at +/-1 uA | at most 4 % | 1.42 % of 30 samples; 0.95 % at fs | | met |
+| 250 kHz sine, 300 nA peak | at most 1 dB | 6.23 dB fs, 5.05 dB fast; 0.10 to 0.42 dB elsewhere | fs, fast | **missed** |
+| 250 kHz sine, 30 uA peak | at most 1 dB | 0.30 dB | tt | met |
 | sign of +/-10 nA resolved, drawn cell | at most 1 us | 1.83 us (-40 C), 2.15 us (85 C) | slow | **missed** |
-| quiescent current after trim | at most 180 uA | 43.97 uA | tt | met |
-| main function: best-fit zero | 49.5 to 70 nA | 61.1 nA | tt | met |
-| slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.281 fast, 0.279 fs; 0.234 to 0.266 elsewhere | fast, fs | **missed** |
-| phase margin of every loop | at least 45 deg | 46.1 deg; 47.9 deg at ff 1.98 V -40 C | slow | met |
+| quiescent current after trim | at most 180 uA | 43.93 uA | tt | met |
+| main function: best-fit zero | 49.5 to 70 nA | 61.0 nA | tt | met |
+| slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.282 fast, 0.279 fs; 0.231 to 0.266 elsewhere | fast, fs | **missed** |
+| phase margin of every loop, IF through calsteer | at least 45 deg | 45.8 deg; 47.5 deg at ff 1.98 V -40 C | slow | met |
 | calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 | Icarus | met |
 | OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns | | met |
 | drawn core: DRC, LVS, extraction | clean | clean | bpcell, trimdac | met |
 | bias IE over corners and crossings | within 3 % | 0.24 % | fast | met |
 | output with no input | at most 0.25 uA | 0.43 uA fs, 0.32 fast, 0.251 at ff 1.62 V 85 C | fs, fast | **missed** |
-| output after power-up, IREF's source stopping at VDD, against the DC solution | at most 0.375 uA | 0.010 uA | tt -40 C | met |
+| output after power-up, IREF's source stopping at VDD, against the DC solution | at most 0.375 uA | 0.009 uA | tt -40 C | met |
+| +/-100 uA into IF and each reference into R_k from sources on the supply that stop 0.2 V short of their rail: shortfall | at most 0.1 dB | 0 dB at every corner and crossing; IF pin 0.51 V and R_k pins 0.44 V or more inside the rails | slow | met |
 | model against transistors | within 0.3 dB | not measured: the model bench timed out at 10 min | tt | **open** |
 
-Run C took 99 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN for
-both configurations: every row that failed stands in signoff/pending. Only **SIGNOFF PASS** is signed
-off.
+Run D took 105 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN
+for both configurations: every row that failed stands in signoff/pending. Only **SIGNOFF PASS** is
+signed off.
 
 ## Commands
 

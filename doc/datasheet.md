@@ -20,11 +20,11 @@ bench reference current R_k = x_k; the IF pin is steered away during it.
 | pin | kind | what |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IF | analog in | IF current, 100 nA to 100 uA peak, either sign |
+| IF | analog in | IF current, 100 nA to 100 uA peak, either sign; at +/-100 uA the pin sits 0.51 V or more inside the rails (slow, the worst corner; ifpin bench, sign-off run of 51bff12) |
 | OUT | analog out | output current sourced into a 0.6 to 1.2 V load |
 | IREF | bias in | 5 uA reference, sourced in from VDD; its source need not reach above VDD - 0.2 V (the bias starts by itself) |
 | DUMP | analog | node that takes the steered-away currents (the bench holds it at VDD/2) |
-| R1..R5 | analog in | calibration reference currents 316 nA, 1, 3.16, 10, 31.6 uA (off after DONE) |
+| R1..R5 | analog in | calibration reference currents 316 nA, 1, 3.16, 10, 31.6 uA (off after DONE); at full current each pin sits 0.44 V or more under VDD, selected or not (slow, the worst corner; ifpin bench, sign-off run of 51bff12) |
 | SEL1..SEL5, Tk_4..Tk_0 | digital in | from cal_ctrl: reference select, the five 5-bit trim codes |
 | SIGN1..SIGN5 | digital out | to cal_ctrl: cell k's comparator, high when its input exceeds E_c |
 
