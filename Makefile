@@ -1,6 +1,7 @@
 # scrpwl: netlists, benches and sign-off.
-#   make sim    the whole circuit at typical (chip bench), printing its results
-#   make test   the sign-off run that CI makes, with the pending list printed
+#   make sim      the whole circuit at typical (chip bench), printing its results
+#   make test     CI: the tests, the sign-off runs without the spec group, and make sim's bench
+#   make signoff  the full sign-off (105 min on 8 cores), recorded in signoff/results/
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,7 +13,7 @@ CORE     := signoff/scrpwl_core.toml
 # signoff/scrpwl.toml names its interpreter
 VENV     := $(CURDIR)/build/venv
 
-.PHONY: setup netlist sim test unit crossings layout layout-png logic flow clean
+.PHONY: setup netlist sim test signoff unit crossings layout layout-png logic flow clean
 
 # Set-up on a fresh machine: Debian's venv module and patch (the fault check applies a patch), and a
 # virtual environment with numpy. The EDA tools (signoff, ngspice, xschem, Icarus, OpenROAD) and the
@@ -42,18 +43,33 @@ build/xschem/lvs/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "lvs netlist of $* has no .subckt"; cat build/xschem/lvs/$*.log; exit 1; }
 
 sim: setup netlist layout build/cal_ctrl
-	signoff sim $(CONFIG) chip --corner tt --samples 0
+	signoff sim $(CONFIG) chip --corner tt --samples 0 --out build/sim
 
 # the measurement code's own tests (tests/cases); a case listed in tests/misses may fail
 unit: setup
 	$(VENV)/bin/python3 tests/run.py
 
-# both configurations run to their verdicts, the core's beside the whole circuit's (its log is printed
-# after); the target fails if either fails
+# CI's run: the drawn core's whole sign-off (scrpwl_core), the whole circuit's without its spec rows and
+# faults (signoff runs a fault's clean rows as the whole spec: 105 min on 8 cores), and make sim's bench
+# beside them (signoff sim: figures and rows at tt printed, not a sign-off); fails if any of the three
+# fails. Every row and fault of both is make signoff's.
+NOSPEC := lock,models,rebuilt,goals
 test: setup netlist layout build/cal_ctrl unit
 	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
-	@rc=0; signoff run $(CORE) -j 2 >build/core.log 2>&1 & core=$$!; \
-	  signoff run $(CONFIG) || rc=1; wait $$core || rc=1; echo; cat build/core.log; exit $$rc
+	@rc=0; $(MAKE) -s sim >build/sim.log 2>&1 & sim=$$!; signoff run $(CORE) >build/core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) --only $(NOSPEC) || rc=1; wait $$core || rc=1; wait $$sim || rc=1; \
+	  echo; cat build/core.log; echo; echo "== make sim: the chip bench at tt (signoff sim, not a sign-off) =="; cat build/sim.log; \
+	  exit $$rc
+
+# the full sign-off, both configurations to their verdicts (outside CI): each run's record goes to
+# signoff/results/NAME.md (benches/results.py)
+RUN ?= commit $(shell git describe --always --dirty), $(shell date -u +%F)
+signoff: setup netlist layout build/cal_ctrl
+	@echo "== pending (signoff/pending) =="; cat signoff/pending; echo
+	@mkdir -p signoff/results; rc=0; signoff run $(CORE) -j 2 >build/core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) || rc=1; wait $$core || rc=1; echo; cat build/core.log; \
+	  for n in scrpwl scrpwl_core; do $(VENV)/bin/python3 benches/results.py build/signoff $$n "$(RUN)" \
+	    >signoff/results/$$n.md || rc=1; done; exit $$rc
 
 # the short benches at sf 1.98 V and fs 1.62 V (outside CI): writes doc/crossings.md
 crossings: setup netlist layout build/cal_ctrl

@@ -3,7 +3,7 @@
     build/venv/bin/pip install matplotlib     (once; the plots are not part of CI)
     build/venv/bin/python3 doc/plots.py [RUN [LABEL]]
 
-RUN defaults to build/signoff/scrpwl/spec/chip/tt, the folder of `make test`'s chip run at tt; LABEL
+RUN defaults to build/signoff/scrpwl/spec/chip/tt, the folder of make signoff's chip run at tt; LABEL
 (for example the commit that was run) and RUN are written into each plot's title. The PNGs are
 generated files, committed with this generator.
 """

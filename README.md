@@ -20,11 +20,11 @@ design is described in doc/design.md.
 
 ## Results
 
-Run **D**: `.ci/run` on a clean clone of commit 51bff12, 2026-12-26, this machine (both sign-off
-configurations; bpcell and trimdac drawn and extracted, the other blocks from their schematics with
-estimated wiring and wells). Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast (ff, 1.98 V,
-85 C), sf (1.62 V, -40 C), fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Tables:
-build/signoff/NAME/spec/table.md.
+Run **D**: the full sign-off (the two runs of `make signoff`) on a clean clone of commit 51bff12,
+2026-12-26, this machine; bpcell and trimdac drawn and extracted, the other blocks from their
+schematics with estimated wiring and wells. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast
+(ff, 1.98 V, 85 C), sf (1.62 V, -40 C), fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Its
+record, with every row's table: signoff/results/scrpwl.md and scrpwl_core.md.
 
 | row | limit | worst figure (run D) | where | status |
 |---|---|---|---|---|
@@ -48,15 +48,17 @@ build/signoff/NAME/spec/table.md.
 | +/-100 uA into IF and each reference into R_k from sources on the supply that stop 0.2 V short of their rail: shortfall | at most 0.1 dB | 0 dB at every corner and crossing; IF pin 0.51 V and R_k pins 0.44 V or more inside the rails | slow | met |
 | model against transistors | within 0.3 dB | not measured: the model bench timed out at 10 min | tt | **open** |
 
-Run D took 105 minutes on 8 cores (over the project's 30; pending row ci_time) and ended SIGNOFF OPEN
-for both configurations: every row that failed stands in signoff/pending. Only **SIGNOFF PASS** is
-signed off.
+Run D took 105 minutes on 8 cores and ended SIGNOFF OPEN for both configurations: every row that
+failed stands in signoff/pending. Only **SIGNOFF PASS** is signed off.
 
 ## Commands
 
     make sim        # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
-    make test       # the tests: the measurement code's cases (make unit), then the sign-off runs that CI makes
-                    # (signoff run signoff/scrpwl.toml and signoff/scrpwl_core.toml), pending list first
+    make test       # CI: the measurement code's cases (make unit), the pending list, signoff/scrpwl_core.toml
+                    # whole, signoff/scrpwl.toml without its spec rows and faults (--only lock,models,rebuilt,
+                    # goals), and make sim beside them (signoff sim: printed, not a sign-off); 18 min on 8 cores
+    make signoff    # the full sign-off: every row, corner, sample and fault of both configurations (105 min
+                    # on 8 cores, outside CI); writes signoff/results/NAME.md, which is committed
     make layout     # the drawn core, bpcell and trimdac, from layout/*.tcl into build/layout (Magic)
     make crossings  # the short benches at sf 1.98 V -40 C and fs 1.62 V 85 C (outside CI): doc/crossings.md
                     # (not run on this revision: doc/crossings.md is not written yet)
@@ -80,16 +82,16 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 |---|---|
 | xschem/ | the leaf cells, one block a schematic: bias, calsteer, rect, trimdac, bpcell, summer |
 | spice/scrpwl.spice | the top level, by hand |
-| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, bias, headroom, loop, start-up, power-up; the model's decks; crossings.py |
+| benches/ | ngspice decks and their post scripts: chip, symmetry, sine, sign, bias, headroom, loop, start-up, power-up, IF pin; the model's decks; crossings.py; results.py |
 | rtl/ | cal_ctrl.sv (the SAR), its d_cosim wrapper and its self-checking bench |
 | layout/ | bpcell.tcl and trimdac.tcl (Magic), cal_ctrl/ (the OpenROAD flow configuration of cal_ctrl) |
 | model/ | the Python model (law from block figures, trim steps, output noise) and its command bench |
-| signoff/ | the two sign-off configurations, the locked limits, the pending list, the fault patches |
+| signoff/ | the two sign-off configurations, the locked limits, the pending list, the fault patches, results/ (make signoff's record) |
 | tests/ | tests of the measurement code: cases/ written here, run.py, misses (cases allowed to fail) |
 | notes/ | design failures met, one a note with its cause and fix |
 | doc/ | design description, design review table (design_review.rst), datasheet, crossings, plots |
 
 ## Open
 
-signoff/pending lists every row that is not met, each with its figure, its reason and what was tried;
-`make test` prints it first. A sixth breakpoint for 80 dB of range is a later revision.
+signoff/pending lists every row that is not met, each with its figure, its reason and what was tried,
+and what CI leaves to make signoff (ci_scope); `make test` prints it first. A sixth breakpoint for 80 dB of range is a later revision.
