@@ -94,4 +94,5 @@ of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
 ## Open
 
 signoff/pending lists every row that is not met, each with its figure, its reason and what was tried,
-and what CI leaves to make signoff (ci_scope); `make test` prints it first. A sixth breakpoint for 80 dB of range is a later revision.
+and what CI leaves to make signoff (ci_scope); `make test` prints it first. A sixth breakpoint for
+80 dB of range is a later revision.
