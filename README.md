@@ -56,7 +56,7 @@ failed stands in signoff/pending. Only **SIGNOFF PASS** is signed off.
     make sim        # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
     make test       # CI: the measurement code's cases (make unit), the pending list, signoff/scrpwl_core.toml
                     # whole, signoff/scrpwl.toml without its spec rows and faults (--only lock,models,rebuilt,
-                    # goals), and make sim beside them (signoff sim: printed, not a sign-off); 18 min on 8 cores
+                    # goals), and make sim beside them (signoff sim: printed, not a sign-off); 19 min on 8 cores
     make signoff    # the full sign-off: every row, corner, sample and fault of both configurations (105 min
                     # on 8 cores, outside CI); writes signoff/results/NAME.md, which is committed
     make layout     # the drawn core, bpcell and trimdac, from layout/*.tcl into build/layout (Magic)
