@@ -1,5 +1,6 @@
 """Record of a full sign-off run (make signoff): its verdict, each group's items and the spec table,
-read from build/signoff/NAME/report.json and spec/table.md. A missing file or key fails."""
+read from build/signoff/NAME/report.json and spec/table.md (a group's notes stay in report.json). A
+missing file or key fails."""
 import json
 import sys
 
@@ -19,7 +20,6 @@ def record(build, name, run):
             items = "the table below"
         else:
             items = "; ".join(f"{i['name']}: {i['status']}, {i['text']}" for i in check["items"])
-            items = items or "; ".join(check.get("notes", []))
         out.append(f"| {group} | {check['status']} | {check['seconds']:.0f} | {items.replace('|', '/')} |")
     out += ["", table, ""]
     return "\n".join(out)

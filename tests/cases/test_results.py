@@ -35,7 +35,7 @@ class Results(unittest.TestCase):
         self.assertIn("Verdict: SIGNOFF OPEN", text)
         self.assertIn("| spec | open | 5752 | the table below |", text)
         self.assertIn("| faults | pass | 558 | flip_ratio: pass, caught by spec:a/b |", text)
-        self.assertIn("| goals | n/a | 0 | no [[goal]] has a bound |", text)
+        self.assertIn("| goals | n/a | 0 |  |", text)
         self.assertIn("| law | at most 1.5 | 2.5646 |", text)
 
     def test_missing_table_fails(self):

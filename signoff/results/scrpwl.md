@@ -7,14 +7,14 @@ Verdict: SIGNOFF OPEN
 
 | group | status | seconds | items |
 |---|---|---|---|
-| lock | n/a | 0 | there is no ../shared/lock, so nothing was compared |
-| logic | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: an analog current-mode block: its rows judge ngspice benches and a Python model, not a Liberty view |
-| liberty | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: an analog current-mode block: its rows judge ngspice benches and a Python model, not a Liberty view |
-| arcs | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: an analog current-mode block: its rows judge ngspice benches and a Python model, not a Liberty view |
-| reference | n/a | 0 | no Liberty is given, and [[spec]] rows judge the model: an analog current-mode block: its rows judge ngspice benches and a Python model, not a Liberty view |
+| lock | n/a | 0 |  |
+| logic | n/a | 0 |  |
+| liberty | n/a | 0 |  |
+| arcs | n/a | 0 |  |
+| reference | n/a | 0 |  |
 | spec | open | 5752 | the table below |
-| rebuilt | n/a | 0 | no [[rebuilt]] view is listed |
-| goals | n/a | 0 | no [[goal]] has a bound |
+| rebuilt | n/a | 0 |  |
+| goals | n/a | 0 |  |
 | faults | pass | 558 | sar_decision: pass, caught by spec:logic_bench: 262 (at most 0) at tt; no_startup: pass, caught by spec:bias_powerup_cold: 6.6059 uA (at most 0.375) at fast temp=-40; 2 values from 6.5211 to 6.6059, 2 outside; flip_ratio: pass, caught by spec:halfwave_symmetry_corners: 13.3841 % (at most 4) at slow; 5 values from 11.814 to 13.384, 5 outside; narrow_if_switch: pass, caught by spec:if_pin_loss: 5.1902 dB (at most 0.1) at slow; 5 values from 0 to 5.1902, 3 outside |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -7,14 +7,14 @@ Verdict: SIGNOFF OPEN
 
 | group | status | seconds | items |
 |---|---|---|---|
-| lock | n/a | 0 | there is no ../shared/lock, so nothing was compared |
+| lock | n/a | 0 |  |
 | drc | pass | 14 | bpcell: pass, no violation; trimdac: pass, no violation |
 | lvs | pass | 2 | bpcell: pass, 67 devices and 10 ports match; trimdac: pass, 91 devices and 14 ports match |
 | pex | pass | 2 | bpcell: pass, 1280 fF and 0 resistors of wiring in build/signoff/scrpwl_core/netlists/bpcell.spice; trimdac: pass, 1499 fF and 0 resistors of wiring in build/signoff/scrpwl_core/netlists/trimdac.spice |
-| lef | n/a | 0 | not laid out, so not checked: bias, rect, summer, calsteer; no block is handed over with a LEF |
+| lef | n/a | 0 |  |
 | spec | open | 1435 | the table below |
-| rebuilt | n/a | 0 | no [[rebuilt]] view is listed |
-| goals | n/a | 0 | no [[goal]] has a bound |
+| rebuilt | n/a | 0 |  |
+| goals | n/a | 0 |  |
 | faults | pass | 5 | dac_unit: pass, caught by lvs:trimdac: XMU4[3] is pfet_01v8 W=4 L=4 in the schematic and W=5 L=4 in the layout; XMU3[1] is pfet_01v8 W=2 L=4 in the schematic and W=1 L=4 in the layout |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
