@@ -56,7 +56,7 @@ failed stands in signoff/pending. Only **SIGNOFF PASS** is signed off.
     make sim        # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
     make test       # CI: the measurement code's cases (make unit), the pending list, signoff/scrpwl_core.toml
                     # whole, signoff/scrpwl.toml without its spec rows and faults (--only lock,models,rebuilt,
-                    # goals), and make sim beside them (signoff sim: printed, not a sign-off); 19 min on 8 cores
+                    # goals), and make sim beside them (signoff sim: printed, not a sign-off); 19 to 21 min on 8 cores
     make signoff    # the full sign-off: every row, corner, sample and fault of both configurations (105 min
                     # on 8 cores, outside CI); writes signoff/results/NAME.md, which is committed
     make layout     # the drawn core, bpcell and trimdac, from layout/*.tcl into build/layout (Magic)
@@ -65,7 +65,8 @@ failed stands in signoff/pending. Only **SIGNOFF PASS** is signed off.
 
 All do their own set-up on a fresh machine (`make setup`: Debian's python3-venv and patch if missing,
 a virtual environment in build/venv with numpy from PyPI, the xschem netlists, the co-simulation image
-of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own.
+of cal_ctrl). `.ci/run` is CI: it runs `make test` with a HOME of its own (19 and 21 min on clean
+clones of 79f8d78 and f0e40ad, 8 cores).
 
 ## Tools the project needs
 
