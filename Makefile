@@ -1,6 +1,7 @@
 # scrpwl: netlists, benches and sign-off.
 #   make sim      the whole circuit at typical (chip bench), printing its results
-#   make test     CI: the tests, the sign-off runs without the spec group, and make sim's bench
+#   make test     CI: the tests, the core's sign-off, the whole circuit's without its spec rows and
+#                 faults, and make sim's bench
 #   make signoff  the full sign-off (105 min on 8 cores), recorded in signoff/results/
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -50,7 +51,7 @@ unit: setup
 	$(VENV)/bin/python3 tests/run.py
 
 # CI's run: the drawn core's whole sign-off (scrpwl_core), the whole circuit's without its spec rows and
-# faults (signoff runs a fault's clean rows as the whole spec: 105 min on 8 cores), and make sim's bench
+# faults (signoff runs a fault's clean rows as the whole spec: 96 min on 8 cores), and make sim's bench
 # beside them (signoff sim: figures and rows at tt printed, not a sign-off); fails if any of the three
 # fails. Every row and fault of both is make signoff's.
 NOSPEC := lock,models,rebuilt,goals
