@@ -182,3 +182,9 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - LVT switches sized by current (notes/calsteer-if-switch.md)
      - ifpin rows; fault narrow_if_switch
      - met, pins 0.44 V or more inside the rails, at slow (sign-off run of 51bff12)
+   * - P3
+     - IF source capacitance above 0.5 pF
+     - medium
+     - none in the circuit; datasheet limits the source
+     - loop bench, 1 pF, tt and fs
+     - replica loop 42.8 deg (tt, no input), main loop 39.8 deg (fs, -100 nA)

@@ -42,7 +42,7 @@ def main():
         a.grid(True, which="both", alpha=0.3)
         a.legend(fontsize=8)
     ax1.set_ylabel("output current (uA)")
-    ax2.set_ylabel("law error against best-fit line (dB)")
+    ax2.set_ylabel("law error against the minimax line of its sign (dB)")
     ax2.axhline(1.5, color="r", lw=0.8)
     ax2.axhline(-1.5, color="r", lw=0.8)
     ax2.set_xlabel("IF current (uA)")

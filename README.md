@@ -28,7 +28,7 @@ record, with every row's table: signoff/results/scrpwl.md and scrpwl_core.md.
 
 | row | limit | worst figure (run D) | where | status |
 |---|---|---|---|---|
-| law conformance after trim | at most 1.5 dB | 2.56 dB; 0.89 tt, 0.95 slow, 1.44 fast, 1.06 sf | fs | **missed** |
+| law conformance after trim: worst distance from the minimax (Chebyshev) line of each sign (a least-squares line reads higher: 1.18 dB at tt) | at most 1.5 dB | 2.56 dB; 0.89 tt, 0.95 slow, 1.44 fast, 1.06 sf | fs | **missed** |
 | breakpoint location after trim, samples | at most 0.5 dB | 0.70 dB; 0.24 to 0.62 on the other nine | tt sample 7 | **missed** |
 | breakpoint location after trim, corners | at most 0.5 dB | 1.44 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.26 elsewhere | fast, fs | **missed** |
 | half-wave symmetry at +/-1 uA | at most 4 % | 1.42 % of 30 samples; 0.95 % at fs | | met |
