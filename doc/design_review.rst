@@ -186,5 +186,5 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
      - IF source capacitance above 0.5 pF
      - medium
      - none in the circuit; datasheet limits the source
-     - loop bench, 1 pF, tt and fs
+     - loop bench, 1 pF, tt and fs, on 54e2bb4
      - replica loop 42.8 deg (tt, no input), main loop 39.8 deg (fs, -100 nA)

@@ -79,8 +79,7 @@ Corners: tt (1.8 V, 27 C, 0.9 V load), slow (ss, 1.62 V, -40 C, 1.2 V), fast (ff
 
 The "unread" breakpoint at fs: the - sign's law has no step in slope near 316 nA, so the knee cannot
 be read. The zero's limit and the quiescent current's apply at tt; the other corners' figures are
-printed by the chip bench. The breakpoint fails at fast and fs, the law at fs, and the slope, the
-output with no input and the 300 nA sine at fast and fs.
+printed by the chip bench.
 
 Crossings (run D): ff 1.62 V 85 C: output with no input **0.251 uA** (missed), loop margin 51.3 deg;
 ff 1.98 V -40 C: loop margin 47.5 deg, 300 nA sine 0.28 dB; ss 1.98 V 85 C: loop margin 55.2 deg.
