@@ -20,8 +20,8 @@ design is described in doc/design.md.
 
 ## Results
 
-Run **D**: the full sign-off (the two runs of `make signoff`) on a clean clone of commit 51bff12,
-2026-12-26, this machine; bpcell and trimdac drawn and extracted, the other blocks from their
+Run **D**: the full sign-off of both configurations (the commands of `make signoff`), run by
+.ci/run on a clean clone of commit 51bff12, 2026-12-26, this machine; bpcell and trimdac drawn and extracted, the other blocks from their
 schematics with estimated wiring and wells. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C), fast
 (ff, 1.98 V, 85 C), sf (1.62 V, -40 C), fs (1.98 V, 85 C); samples: fixed-seed mismatch at tt. Its
 record, with every row's table: signoff/results/scrpwl.md and scrpwl_core.md.
