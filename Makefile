@@ -70,7 +70,7 @@ signoff: setup netlist layout build/cal_ctrl
 	@mkdir -p signoff/results; rc=0; signoff run $(CORE) -j 2 >build/core.log 2>&1 & core=$$!; \
 	  signoff run $(CONFIG) || rc=1; wait $$core || rc=1; echo; cat build/core.log; \
 	  for n in scrpwl scrpwl_core; do $(VENV)/bin/python3 benches/results.py build/signoff $$n "$(RUN)" \
-	    >signoff/results/$$n.md || rc=1; done; exit $$rc
+	    >build/$$n.md && mv build/$$n.md signoff/results/$$n.md || rc=1; done; exit $$rc
 
 # the short benches at sf 1.98 V and fs 1.62 V (outside CI): writes doc/crossings.md
 crossings: setup netlist layout build/cal_ctrl
