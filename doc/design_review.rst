@@ -112,7 +112,7 @@ whole sign-off was not re-run after the revert. Unmet rows stand in signoff/pend
    * - R15
      - breakpoint 1 lands 0.27 to 0.34 dB low after trim
      - medium
-     - breakpoints read from the law on held DC levels; SIGN's trip set near Y's knee (R10)
+     - breakpoints read from the law on held levels (not settled near the knees: not DC figures); SIGN's trip set near Y's knee (R10)
      - breakpoint_after_trim and its corner row (chip bench)
      - breakpoint_after_trim_corners: 0.29 (tt), 0.29 (slow), 0.22 (sf) met; 1.43 dB at fast (breakpoint 1) missed; fs unread (no knee at 316 nA) [A]; breakpoint_after_trim: 1.34 dB worst of 10 samples, missed [A]
    * - F1

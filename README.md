@@ -28,9 +28,9 @@ record, with every row's table: signoff/results/scrpwl.md and scrpwl_core.md.
 
 | row | limit | worst figure (run D) | where | status |
 |---|---|---|---|---|
-| law conformance after trim: worst distance from the minimax (Chebyshev) line of each sign (a least-squares line reads higher: 1.18 dB at tt) | at most 1.5 dB | 2.56 dB; 0.89 tt, 0.95 slow, 1.44 fast, 1.06 sf | fs | **missed** |
-| breakpoint location after trim, samples | at most 0.5 dB | 0.70 dB; 0.24 to 0.62 on the other nine | tt sample 7 | **missed** |
-| breakpoint location after trim, corners | at most 0.5 dB | 1.44 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.26 elsewhere | fast, fs | **missed** |
+| law conformance after trim: worst distance from the minimax (Chebyshev) line of each sign (a least-squares line reads higher: 1.18 dB at tt), on the chip bench's held levels (8 us each up to 1 uA, 3 us above), which near the knees have not settled: not a DC figure | at most 1.5 dB | 2.56 dB; 0.89 tt, 0.95 slow, 1.44 fast, 1.06 sf | fs | **missed** |
+| breakpoint location after trim, samples, read on the same held levels: not a DC figure | at most 0.5 dB | 0.70 dB; 0.24 to 0.62 on the other nine | tt sample 7 | **missed** |
+| breakpoint location after trim, corners, read on the same held levels: not a DC figure | at most 0.5 dB | 1.44 dB at fast, cell 1; fs unread (no knee at 316 nA); 0.23 to 0.26 elsewhere | fast, fs | **missed** |
 | half-wave symmetry at +/-1 uA | at most 4 % | 1.42 % of 30 samples; 0.95 % at fs | | met |
 | 250 kHz sine, 300 nA peak | at most 1 dB | 6.23 dB fs, 5.05 dB fast; 0.10 to 0.42 dB elsewhere | fs, fast | **missed** |
 | 250 kHz sine, 30 uA peak | at most 1 dB | 0.30 dB | tt | met |
@@ -38,7 +38,7 @@ record, with every row's table: signoff/results/scrpwl.md and scrpwl_core.md.
 | quiescent current after trim | at most 180 uA | 43.93 uA | tt | met |
 | main function: best-fit zero | 49.5 to 70 nA | 61.0 nA | tt | met |
 | slope of the law, every corner | 0.225 to 0.275 uA/dB | 0.282 fast, 0.279 fs; 0.231 to 0.266 elsewhere | fast, fs | **missed** |
-| phase margin of every loop, IF through calsteer | at least 45 deg | 45.8 deg; 47.5 deg at ff 1.98 V -40 C | slow | met |
+| phase margin of every loop, IF through calsteer, at the loop bench's points: main loop +/-100 nA and +/-100 uA, replica loop 0 and +/-100 nA, cell loop (between 0 and -100 nA of IF, which the loop bench does not run, the main loop falls under 45 deg at every corner and the replica loop at tt, slow and sf) | at least 45 deg | 45.8 deg; 47.5 deg at ff 1.98 V -40 C | slow | met at the points run |
 | calibration logic: failures, unknowns after reset | 0, 0 | 0, 0 | Icarus | met |
 | OpenROAD flow of cal_ctrl | 0 violations, slack >= 0 | 0, 797 ns, 0.194 ns | | met |
 | drawn core: DRC, LVS, extraction | clean | clean | bpcell, trimdac | met |
@@ -53,7 +53,7 @@ failed stands in signoff/pending. Only **SIGNOFF PASS** is signed off.
 
 ## Commands
 
-    make sim        # the whole circuit at typical: power-up, calibration, ramps and DC law; prints its figures
+    make sim        # the whole circuit at typical: power-up, calibration, ramps and the law on held levels; prints its figures
     make test       # CI: the measurement code's cases (make unit), the pending list, signoff/scrpwl_core.toml
                     # whole, signoff/scrpwl.toml without its spec rows and faults (--only lock,models,rebuilt,
                     # goals), and make sim beside them (signoff sim: printed, not a sign-off); 19 to 21 min on 8 cores

@@ -16,10 +16,13 @@ from run D's chip bench at tt.
 3.16 uA, 10 uA and 31.6 uA.
 
 **Law error** is read against the best-fit line of each sign: the minimax (Chebyshev) line of out
-against 20*log10(|x|) over that sign's DC points (benches/lawfit.py); the error is the worst distance
-from it, in dB of the line's slope, and the worse sign is given. A least-squares line reads higher
-(chip bench, run D: 1.18 dB at tt against 0.89). The ideal five-breakpoint law alone is 0.70 dB against
-its minimax line (31 points), with its zero at 63.7 nA.
+against 20*log10(|x|) over that sign's 31 staircase points (benches/lawfit.py); the error is the worst
+distance from it, in dB of the line's slope, and the worse sign is given. A least-squares line reads
+higher (chip bench, run D: 1.18 dB at tt against 0.89). **The points are held levels, not DC points:**
+the chip bench (benches/chip.sp) holds each point 8 us up to 1 uA and 3 us above (28 us for the first)
+and averages the output over the last 40 % of the hold. Near the knees the output has not settled in
+that time, so the law error, slope, zero and breakpoint figures below are not DC figures. The ideal
+five-breakpoint law alone is 0.70 dB against its minimax line (31 points), with its zero at 63.7 nA.
 
 **Calibration.** cal_ctrl (rtl/cal_ctrl.sv, synthesisable SystemVerilog) trims each cell's threshold
 E_c = E_nom*(0.8 + code/80), code 0..31, with a 5-bit successive-approximation search, cell 1 to 5 in
@@ -38,7 +41,7 @@ law 0.94 dB; notes/bias-startup.md); it is not signed off.
 |---|---|
 | supply VDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| IF source | a current with 100 Mohm and at most 0.5 pF to VDD/2 (the benches' source): every loop margin here holds for it. A larger capacitance takes loops under 45 deg: with 1 pF, rect's replica loop at tt with no input reads 42.8 deg (49.3 with 0.5 pF) and its main loop at fs with -100 nA 39.8 deg (51.4); loop bench with 1 pF, signoff sim at tt and at fs on commit 54e2bb4, whose circuits are run D's |
+| IF source | a current with 100 Mohm and at most 0.5 pF to VDD/2 (the benches' source): the loop margins here hold for it at the loop bench's points only (see the loop row under Characteristics). A larger capacitance takes loops under 45 deg: with 1 pF, rect's replica loop at tt with no input reads 42.8 deg (49.3 with 0.5 pF) and its main loop at fs with -100 nA 39.8 deg (51.4); loop bench with 1 pF, signoff sim at tt and at fs on commit 54e2bb4, whose circuits are run D's |
 | OUT load | voltage 0.6 to 1.2 V |
 | IREF | 5 uA sourced in from VDD |
 | calibration clock | 1 MHz |
@@ -63,10 +66,10 @@ Corners: tt (1.8 V, 27 C, 0.9 V load), slow (ss, 1.62 V, -40 C, 1.2 V), fast (ff
 
 | figure | tt | slow | fast | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| law error after trim, minimax line, worse sign (dB) | 0.89 | 0.95 | 1.44 | 1.06 | **2.56** | 1.5 |
+| law error after trim, minimax line, worse sign, on held levels, not DC (dB) | 0.89 | 0.95 | 1.44 | 1.06 | **2.56** | 1.5 |
 | slope of the best-fit line (uA/dB) | 0.266 | 0.234 | **0.282** | 0.231 | **0.279** | 0.225..0.275 |
 | best-fit zero (nA) | 61.0 | 56.3 | 70.9 | 55.5 | 78.7 | 49.5..70 (tt) |
-| worst breakpoint after trim, read from the law (dB) | 0.26 | 0.23 | **1.44** | 0.24 | **unread** | 0.5 |
+| worst breakpoint after trim, read from the law on held levels, not DC (dB) | 0.26 | 0.23 | **1.44** | 0.24 | **unread** | 0.5 |
 | trim codes, cells 1..5 | 18 17 16 14 14 | 14 12 10 7 6 | 18 18 17 16 14 | 14 12 10 6 5 | 14 15 17 16 14 | |
 | quiescent supply current after trim (uA) | 43.9 | 39.6 | 50.4 | 40.6 | 49.6 | 180 (tt) |
 | output with no input (uA) | 0.19 | 0.23 | **0.32** | 0.18 | **0.43** | 0.25 |
@@ -74,8 +77,14 @@ Corners: tt (1.8 V, 27 C, 0.9 V load), slow (ss, 1.62 V, -40 C, 1.2 V), fast (ff
 | 250 kHz sine, 30 uA peak (dB) | 0.30 | 0.25 | 0.24 | 0.22 | 0.16 | 1.0 |
 | output at +1 uA against -1 uA (%) | 0.19 | 0.45 | 0.40 | 0.27 | 0.95 | 4 |
 | rect dV_IN, +100 nA against -100 nA (mV) | 1.3 | 0.9 | 7.8 | 1.0 | 14.1 | 40 |
-| worst loop phase margin (deg) | 49.3 | 45.8 | 54.5 | 47.6 | 51.4 | 45 |
+| worst loop phase margin at the points run, below (deg) | 49.3 | 45.8 | 54.5 | 47.6 | 51.4 | 45 |
 | shortfall of +/-100 uA into IF and of each reference (dB) | 0 | 0 | 0 | 0 | 0 | 0.1 |
+
+The loop row is the worst over the loop bench's points only (benches/loop.sp): rect's main loop at
++/-100 nA and +/-100 uA, its replica loop at 0 and +/-100 nA, and bpcell's comparator loop at four
+inputs, IF through calsteer with no SEL set. It is not the worst over the input: between 0 and -100 nA
+of IF, which the loop bench does not run, the main loop falls under 45 deg at every corner, and the
+replica loop at tt, slow and sf (runs at -10 and -30 nA outside the sign-off, not recorded here).
 
 The "unread" breakpoint at fs: the - sign's law has no step in slope near 316 nA, so the knee cannot
 be read. The zero's limit and the quiescent current's apply at tt; the other corners' figures are

@@ -85,10 +85,11 @@ Both compared currents are copies scaled up by M (8 to 16) so that the decision 
 M f E_c, not 2.5 nA, and the decision node's swing is clamped; the SIGN tap is taken where the gate
 capacitance is small (F7). The sign row (1 us at slow, -40 C and 85 C) judges it.
 
-The breakpoint rows read each breakpoint from the law on held DC levels (the knee of out(|x|), where
+The breakpoint rows read each breakpoint from the law on held levels (the knee of out(|x|), where
 the lines fitted on either side meet), with SIGN's trip on ramps printed beside it: on a ramp the cell's
 sense node must cross the comparator's dead zone before its n follower takes over, which moved knees by
-up to 3 dB at tt on a 25 us ramp.
+up to 3 dB at tt on a 25 us ramp. The held levels (8 us up to 1 uA, 3 us above) have not settled near
+the knees either, so the law and breakpoint figures are not DC figures.
 
 ### Bias
 
@@ -133,7 +134,7 @@ slow (notes/calsteer-if-switch.md).
 | output with no input | headroom | project row, at most 0.25 uA, every corner |
 | copy errors at 100 nA, 1 uA, 100 uA | headroom | project row, at most 25 nA output-referred |
 | DC loop gain at +/-100 uA | loop | project row, at least 20 dB at slow and sf |
-| phase margin of the main loop (+/-100 nA, +/-100 uA) and of the replica loop, IF through calsteer | loop | loop_stability |
+| phase margin of the main loop (+/-100 nA, +/-100 uA) and of the replica loop (0, +/-100 nA), IF through calsteer; not run between 0 and -100 nA, where both fall lower | loop | loop_stability |
 | main loop crossover at 100 nA; phase margin at x = 0 | loop | printed |
 | SIGN trip against Y's knee | sign | project row, within 0.1 dB |
 | power-up to a live rect (XC1 at 300 nA in), and its time | startup | project rows, every corner |
